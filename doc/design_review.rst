@@ -1,12 +1,12 @@
 Design review
 =============
 
-The plan was reviewed against the specification before design work began,
-by reviewers who had no part in it and who worked concrete cases by hand.
-The table keeps each finding, its severity, the fix carried into the design
-and the run or test that covers it. Findings R1 to R12 come from the first
-review of the plan. Findings S1 to S3 come from a second reading of the plan
-and were checked against the circuit as built.
+The plan was checked against the specification before design work began,
+by working concrete cases through it by hand. The table keeps each finding,
+its severity, the fix carried into the design and the run or test that
+covers it. Findings R1 to R12 come from the first review of the plan.
+Findings S1 to S3 come from a second reading of the plan and were checked
+against the circuit as built.
 
 .. list-table::
    :header-rows: 1

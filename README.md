@@ -67,8 +67,8 @@ not met stand in `signoff/pending` with their figures.
 | iip3_spread (stretch), sigma of 8 samples | | 0.34 dB | tt | measured |
 
 One two-tone level (240 ns at a 1 ps step) takes 81 s of one core at tt. The
-whole `signoff run` took 12 min 49 s on 8 cores (74.6 core-minutes), and the
-pytest suite takes about 20 s.
+whole of `.ci/run` on a clean clone took 13 min 57 s on 8 cores (81
+core-minutes), of which the spec check took 816 s and the pytest suite 15 s.
 
 ## Use
 
