@@ -32,15 +32,17 @@ class Spectrum:
         points = 1 << (wanted - 1).bit_length()
 
         samples = resample(time, values, start, length, points)
-        amplitudes = np.abs(np.fft.rfft(samples)) * (2.0 / points)
-        amplitudes[0] /= 2.0
-        amplitudes[-1] /= 2.0
+        phasors = np.fft.rfft(samples) * (2.0 / points)
+        phasors[0] /= 2.0
+        phasors[-1] /= 2.0
+        amplitudes = np.abs(phasors)
 
         self.start = start
         self.length = length
         self.highest = highest
         self.points = points
         self.amplitudes = amplitudes
+        self.phasors = phasors
 
     def bin(self, frequency):
         position = frequency * self.length
@@ -72,9 +74,6 @@ def amplitude(time, values, start, length, frequency):
 def phasor(time, values, start, length, frequency):
     """Complex amplitude of a tone on the window's grid, as A*exp(j*phase) of A*cos(2*pi*f*t + phase)."""
     spectrum = Spectrum(time, values, start, length, frequency)
-    index = spectrum.bin(frequency)
-    samples = resample(np.asarray(time, dtype=np.float64), np.asarray(values, dtype=np.float64),
-                       start, length, spectrum.points)
-    grid = start + length * np.arange(spectrum.points) / spectrum.points
-    value = 2.0 / spectrum.points * np.sum(samples * np.exp(-2j * np.pi * frequency * grid))
-    return complex(value / 2.0 if index == 0 else value)
+    # the FFT counts phase from the window's start, so refer it back to t = 0
+    value = spectrum.phasors[spectrum.bin(frequency)] * np.exp(-2j * np.pi * frequency * start)
+    return complex(value)

@@ -89,12 +89,13 @@ def test_floor_needs_the_grid(time):
 
 def test_phasor_gives_amplitude_and_phase_of_a_cosine():
     from measure.spectrum import phasor
-    time = np.linspace(0, 200e-9, 40001)
-    for amplitude, phase in ((0.3, 0.7), (0.05, -2.1)):
-        values = amplitude * np.cos(2 * np.pi * 50e6 * time + phase) + 0.2 * np.cos(2 * np.pi * 60e6 * time)
-        found = phasor(time, values, 0.0, 200e-9, 50e6)
-        assert abs(abs(found) - amplitude) < 1e-3 * amplitude
-        assert abs(np.angle(found) - phase) < 1e-3
+    time = np.linspace(0, 230e-9, 46001)
+    for start in (0.0, 23e-9):
+        for amplitude, phase in ((0.3, 0.7), (0.05, -2.1)):
+            values = amplitude * np.cos(2 * np.pi * 50e6 * time + phase) + 0.2 * np.cos(2 * np.pi * 60e6 * time)
+            found = phasor(time, values, start, 200e-9, 50e6)
+            assert abs(abs(found) - amplitude) < 1e-3 * amplitude
+            assert abs(np.angle(found) - phase) < 1e-3
 
 
 def test_phasor_refuses_a_frequency_off_the_grid():
