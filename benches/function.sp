@@ -1,5 +1,5 @@
 mobkern single-tone conversion, 2.45 GHz at -30 dBm to 50 MHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
 .param vdd=1.8 pin=-30

@@ -1,5 +1,5 @@
 mobkern headroom at the top two-tone level, VDS over VDSAT and the quad current
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
 .param vdd=1.8 pin=-21

@@ -1,5 +1,5 @@
 mobkern if bandwidth, quad held in one switching state
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/bias.spice
 .include cells/gm_pair.spice
 .include cells/quad.spice

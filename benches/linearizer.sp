@@ -1,5 +1,5 @@
 mobkern linearizer gain, two-tone intercepts with LINEN high and then low
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
 .param vdd=1.8 pin=-27 linen_level=1

@@ -1,5 +1,5 @@
 mobkern DSB noise figure estimate from .noise with the quad held in each state
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
 .param vdd=1.8 state=1 swing=0.4 probe=0

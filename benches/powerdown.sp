@@ -1,5 +1,5 @@
 mobkern power-down supply current with the LO running
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
 .param vdd=1.8

@@ -1,5 +1,5 @@
 bias start-up after fast and slow supply ramps
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include cells/bias.spice
 

@@ -1,5 +1,5 @@
 mobkern coherent two-tone, 2.450 and 2.460 GHz at three levels
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
 .param vdd=1.8 pin=-27 linen_level=1

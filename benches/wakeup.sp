@@ -1,5 +1,5 @@
 mobkern wake-up from EN with the LO running, and enabled power
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
 .param vdd=1.8
@@ -35,10 +35,8 @@ cifn ifn 0 250f
 .save @m.xdut.xbias.xeven_p.msky130_fd_pr__pfet_01v8[id]
 .save @m.xdut.xbias.xinjector_n.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xbias.xbleeder_n.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xpre.xcore.xm3a.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xpre.xcore.xm1a.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xpre.xcore.xm5a.msky130_fd_pr__pfet_01v8[id]
-.save @m.xdut.xpre.xcore.xm7b.msky130_fd_pr__nfet_01v8[id]
+* the pre-stage core is drawn, so its stages are read from outside it
+.save v(xdut.xpre.drp) v(xdut.xpre.folp) v(xdut.gp) i(l.xdut.xpre.xld.lind)
 .save @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[id]
 .save @m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[id]
 
@@ -58,16 +56,21 @@ let i_gate_line = @m.xdut.xbias.xgate_p.msky130_fd_pr__pfet_01v8[id]
 let i_even_line = @m.xdut.xbias.xeven_p.msky130_fd_pr__pfet_01v8[id]
 let i_injector_line = @m.xdut.xbias.xinjector_n.msky130_fd_pr__nfet_01v8[id]
 let i_bleeder_line = @m.xdut.xbias.xbleeder_n.msky130_fd_pr__nfet_01v8[id]
-let i_main_pair = @m.xdut.xpre.xcore.xm3a.msky130_fd_pr__nfet_01v8[id]
-let i_even_pair = @m.xdut.xpre.xcore.xm1a.msky130_fd_pr__nfet_01v8[id]
-let i_injector = @m.xdut.xpre.xcore.xm5a.msky130_fd_pr__pfet_01v8[id]
-let i_follower = @m.xdut.xpre.xcore.xm7b.msky130_fd_pr__nfet_01v8[id]
+
+* main pair less injector, from the drop on RA; the 2% band is relative, so RA's corner drops out
+let i_main_less_injector = (v(vdd) - v(xdut.xpre.drp))/265
+* even-order pair, through the tank inductor
+let i_even_pair = i(l.xdut.xpre.xld.lind)
+* follower, through the voltage across Cc. Its recharge current is that voltage's
+* excess over the 6 kohm gate bias resistor, so 10 mV is 1.7 uA, under the 2% (8 uA) of the follower
+let v_follower_cc = v(xdut.xpre.folp) - v(xdut.gp)
+
 let i_tail = @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[id]
 let i_bleeder = @m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[id]
 let v_if_common = (v(ifp) + v(ifn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt i_main_line i_follower_line i_tail_line i_gate_line i_even_line i_injector_line i_bleeder_line i_main_pair i_even_pair i_injector i_follower i_tail i_bleeder v_if_common
+wrdata wakeup.txt i_main_line i_follower_line i_tail_line i_gate_line i_even_line i_injector_line i_bleeder_line i_main_less_injector i_even_pair v_follower_cc i_tail i_bleeder v_if_common
 .endc
 
 .end

@@ -134,6 +134,77 @@ the linearizer bench is only 0.27 of the whole cascade's, at 171 degrees.
 That gives 1.57 dB of linearizer gain against the 6 dB of the row. The
 attempts and side studies are in ``doc/attempts/linearizer_gain.rst``.
 
+Kernel budget
+-------------
+
+The linearizer row asks for a residual |1 + C/I| of 0.25 or less at tt, where
+C is the cancelling IM3 vector (LINEN high less LINEN low) and I the LINEN-low
+one, because the IIP3 gain is 10 log10(1/residual). The window is a circle
+around C/I = -1, so the target is a point inside it with joint tolerances:
+|C/I| of 1.05, held within 0.85 to 1.15, and within 8 degrees of opposition.
+The worst case of those tolerances is a residual of 0.21 (6.7 dB). The centre
+overshoots slightly, because the fifth-order term adds in phase with an
+undershooting residual, so an overshoot puts an IM3 notch in the model's
+level sweep above the top two-tone level.
+
+The first build's factors and their targets, at tt on the schematic, are
+below. Every factor is measured by ``scripts/kernels.py``. The cross term
+of the gm pair over its own third-order term is B2 A2 / (3 B3 A1^2).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Factor
+     - First build
+     - Target
+   * - A1, pins to gm pair gates
+     - 1.54
+     - 1.5 to 1.7, held, since C/I goes as A2/A1^2
+   * - A2 of the even-order pair at the gates, 4.9 GHz
+     - 2.84 1/V
+     - 6.5 1/V
+   * - Z_X at 4.9 GHz
+     - 300 ohm, loaded Q 3.5
+     - about 650 ohm, loaded Q 4 or less
+   * - even-order current a device
+     - 0.71 mA, gm/ID 14.7
+     - about 0.9 mA, gm/ID 15 or more
+   * - A2 of the main pair at the gates
+     - 0.37 1/V
+     - 0.4 1/V or less
+   * - pre-stage own IM3, share of the LINEN-low IM3
+     - about 0.33
+     - 0.2 or less
+   * - B1, gm pair gates to IF
+     - 2.61
+     - 2.6 or more
+   * - B2 over B1
+     - 2.1 1/V
+     - 2.6 1/V or more
+   * - B3 over B2
+     - 0.72 1/V
+     - 0.58 1/V or less
+   * - fifth-order term at -21 dBm, over abs(I)
+     - 0.22
+     - no larger
+   * - cross term over the gm pair's own term
+     - 0.52
+     - about 1.5
+   * - C/I
+     - 0.27 at 171 degrees
+     - 1.05 at 180 degrees
+
+Z_X and the even-order current together give the factor of 2.3 on A2, and
+the pair's length and overdrive give 1.25 on B2/B3, so the cross term rises
+to about 1.5 of the gm pair's own term. With the pre-stage's share of I cut
+from a third to a fifth, and the first build's loss of 0.77 to the phase
+spread between the parts, |C/I| lands near 0.93 to 1.05. The fifth-order
+figure comes from the first build's LINEN-high steps of 3.20 and 3.37 over
+-27 to -21 dBm, which fit a term that is 0.31 of the LINEN-high IM3 at
+-21 dBm and in phase with it. The redesign fits within the 1.1 mA of supply
+room at tt, and raising the even-order pair to 0.9 mA a device takes about
+0.4 mA of it.
+
 Headroom
 --------
 
