@@ -44,7 +44,7 @@ set index = 0
 foreach level -27 -24 -21
   alterparam pin = $level
   reset
-  tran 1p 240n 0 1p
+  tran 2p 240n 0 2p
   let vif = v(ifp) - v(ifn)
   let vrf = v(rfp) - v(rfn)
   wrdata high{$index}.txt vif vrf
@@ -58,7 +58,7 @@ set index = 0
 foreach level -30 -27 -24
   alterparam pin = $level
   reset
-  tran 1p 240n 0 1p
+  tran 2p 240n 0 2p
   let vif = v(ifp) - v(ifn)
   let vrf = v(rfp) - v(rfn)
   wrdata low{$index}.txt vif vrf

@@ -43,7 +43,7 @@ set index = 0
 foreach level -27 -24 -21
   alterparam pin = $level
   reset
-  tran 1p 240n 0 1p
+  tran 2p 240n 0 2p
   let vif = v(ifp) - v(ifn)
   let vrf = v(rfp) - v(rfn)
   wrdata level{$index}.txt vif vrf
