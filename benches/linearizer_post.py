@@ -4,7 +4,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from measure.cli import Parser, figure, main, note, run_dir
-from measure.twotone import measure_set, report
+from measure.records import read_record
+from measure.twotone import cancellation, measure_set, report
 
 
 def body(arguments):
@@ -22,6 +23,20 @@ def body(arguments):
     low = measure_set(folder, "low", options.low_levels, options.start, options.length)
     report(high, prefix="high_", intercept="iip3_high_dbm")
     report(low, prefix="low_", intercept="iip3_low_dbm")
+
+    # cancelling vector at the lowest level that both states ran
+    shared = sorted(set(options.high_levels) & set(options.low_levels))
+    if not shared:
+        note("no level is shared by both states, so C/I is not measured")
+    else:
+        level = shared[0]
+        high_record = read_record(folder / f"high{options.high_levels.index(level)}.txt")
+        low_record = read_record(folder / f"low{options.low_levels.index(level)}.txt")
+        for found in cancellation(high_record, low_record, level, options.start, options.length):
+            note(f"C/I of the {found.sideband} sideband at {level:g} dBm")
+            figure(f"ci_{found.sideband}", found.magnitude)
+            figure(f"ci_{found.sideband}_deg", found.angle_deg)
+            figure(f"residual_{found.sideband}", found.residual)
 
     if high.iip3_dbm is None or low.iip3_dbm is None:
         note("iip3_gain_db withheld, it needs both intercepts")

@@ -58,6 +58,10 @@ class Spectrum:
     def amplitude(self, frequency):
         return float(self.amplitudes[self.bin(frequency)])
 
+    def phasor(self, frequency):
+        """Complex amplitude with its phase counted from the window's start."""
+        return complex(self.phasors[self.bin(frequency)])
+
     def floor(self, low, high, spacing=5e6):
         first = math.ceil(low / spacing - GRID_TOLERANCE)
         last = math.floor(high / spacing + GRID_TOLERANCE)

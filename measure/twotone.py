@@ -185,3 +185,52 @@ def report(verdict, prefix="", intercept="iip3_dbm"):
             note(f"{intercept} withheld, {failure}")
     else:
         figure(intercept, verdict.iip3_dbm)
+
+
+# cancelling vector
+
+def normalised_im3(record, start, length):
+    """Each sideband's IM3 over the cube of its tones, (3/4)(a3/a1)A^2 for a cubic system.
+
+    The products of the phasors cancel the window's phase and the path delay, so
+    records of two states can be compared directly.
+    """
+    spectrum = Spectrum(record.time, record.column("vif"), start, length, FLOOR_HIGH, record.source)
+    lower, tone, upper_tone, upper = (spectrum.phasor(f) for f in (LOWER_IM3, IF_TONE, UPPER_TONE, UPPER_IM3))
+    for frequency, value in ((IF_TONE, tone), (UPPER_TONE, upper_tone)):
+        if not abs(value) > 0:
+            raise MeasureError(f"{record.source}: vif at {frequency / 1e6:g} MHz reads zero")
+    return {"lower": lower * upper_tone / tone**2, "upper": upper * tone / upper_tone**2}
+
+
+@dataclass(frozen=True)
+class Cancellation:
+    sideband: str
+    pin_dbm: float
+    ratio: complex
+
+    @property
+    def magnitude(self):
+        return abs(self.ratio)
+
+    @property
+    def angle_deg(self):
+        return math.degrees(math.atan2(self.ratio.imag, self.ratio.real))
+
+    @property
+    def residual(self):
+        return abs(1 + self.ratio)
+
+
+def cancellation(high, low, pin_dbm, start, length):
+    """C/I of each sideband: the LINEN-high IM3 less the LINEN-low one, over the LINEN-low one."""
+    with_linearizer = normalised_im3(high, start, length)
+    without = normalised_im3(low, start, length)
+    found = []
+    for sideband in ("lower", "upper"):
+        if not abs(without[sideband]) > 0:
+            raise MeasureError(f"{low.source}: the {sideband} IM3 reads zero")
+        ratio = with_linearizer[sideband] / without[sideband] - 1
+        found.append(Cancellation(sideband, float(pin_dbm), complex(ratio)))
+    return found
+

@@ -26,6 +26,28 @@ def test_gain_is_high_over_low(synth, post, two_tone_time, tmp_path):
     assert run.value("high_im3_slope") == pytest.approx(3.0, abs=0.01)
     assert "cg_db" not in run.names() and "iip3_dbm" not in run.names()
 
+    # both states are real cubics, so C/I is real and negative: the IM3 over the
+    # compressed fundamental of each, at the shared level of -27 dBm
+    square = synth.pin_amplitude(-27.0) ** 2
+    def normalised(a3):
+        return a3 * square / (A1 + 2.25 * a3 * square)
+    expected = normalised(high) / normalised(low) - 1
+    assert run.value("ci_lower") == pytest.approx(abs(expected), rel=2e-3)
+    assert run.value("ci_upper") == pytest.approx(abs(expected), rel=2e-3)
+    assert abs(abs(run.value("ci_lower_deg")) - 180.0) < 0.5
+    assert run.value("residual_lower") == pytest.approx(1 + expected, rel=2e-3)
+
+
+def test_no_shared_level_leaves_out_the_cancelling_vector(synth, post, two_tone_time, tmp_path):
+    synth.write_levels(two_tone_time, tmp_path, "high", HIGH, 6.0)
+    synth.write_levels(two_tone_time, tmp_path, "low", [-36.0, -33.0, -30.0], -3.0)
+    run = post("linearizer_post.py", ["--high-levels", *HIGH, "--low-levels", -36, -33, -30, *WINDOW], tmp_path)
+
+    assert run.code == 0, run.stderr
+    assert "ci_lower" not in run.names() and "residual_upper" not in run.names()
+    assert "no level is shared" in run.stderr
+    assert "iip3_gain_db" in run.names()
+
 
 @pytest.mark.parametrize("compressed", ["high", "low"])
 def test_gain_needs_both_intercepts(synth, post, two_tone_time, tmp_path, compressed):

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from measure.records import MeasureError, Record
-from measure.twotone import Level, conversion_gain, judge, measure_level
+from measure.twotone import Level, cancellation, conversion_gain, judge, measure_level, normalised_im3
 
 LEVELS = (-27.0, -24.0, -21.0)
 A1 = 5.0
@@ -255,3 +255,57 @@ def test_judge_needs_three_distinct_levels():
         judge([hand_level(-27, -80, -80), hand_level(-24, -71, -71)])
     with pytest.raises(MeasureError, match="repeat"):
         judge([hand_level(-27, -80, -80), hand_level(-24, -71, -71), hand_level(-24, -71, -71)])
+
+
+def phased_record(synth, time, im3, phases, delay=0.0, tone=0.05):
+    """IM3 of a given complex size relative to the tones, behind a path delay."""
+    first, second = phases
+    wave = np.zeros_like(time)
+    parts = {50e6: (tone, first), 60e6: (tone, second),
+             40e6: (abs(im3) * tone, 2 * first - second + np.angle(im3)),
+             70e6: (abs(im3) * tone, 2 * second - first + np.angle(im3))}
+    for frequency, (size, phase) in parts.items():
+        wave += size * np.cos(2 * np.pi * frequency * (time - delay) + phase)
+    vrf = synth.tones(time, {2.45e9: 0.01, 2.46e9: 0.01})
+    return Record(["time", "vif", "vrf"], np.column_stack([time, wave, vrf]), source="phased")
+
+
+def test_normalised_im3_is_the_ratio_to_the_tones(synth, two_tone_time):
+    im3 = 2e-3 * np.exp(1j * np.radians(40))
+    record = phased_record(synth, two_tone_time, im3, (0.3, 1.9), delay=0.7e-9)
+    found = normalised_im3(record, synth.start, synth.length)
+    assert found["lower"] == pytest.approx(im3, rel=1e-3)
+    assert found["upper"] == pytest.approx(im3, rel=1e-3)
+
+
+@pytest.mark.parametrize("size, angle", [(0.8, 170.0), (1.1, -175.0), (0.27, 171.0)])
+def test_cancelling_vector_known_answer(synth, two_tone_time, size, angle):
+    without = 1e-3 * np.exp(1j * np.radians(25))
+    ratio = size * np.exp(1j * np.radians(angle))
+    low = phased_record(synth, two_tone_time, without, (0.4, 2.2), delay=0.2e-9)
+    high = phased_record(synth, two_tone_time, without * (1 + ratio), (1.3, -0.8), delay=0.9e-9)
+    for found in cancellation(high, low, -30.0, synth.start, synth.length):
+        assert found.magnitude == pytest.approx(size, rel=2e-3)
+        assert found.angle_deg == pytest.approx(angle, abs=0.2)
+        assert found.residual == pytest.approx(abs(1 + ratio), rel=2e-3)
+
+
+def test_cancelling_vector_takes_the_states_in_order(synth, two_tone_time):
+    without = 1e-3
+    low = phased_record(synth, two_tone_time, without, (0.4, 2.2))
+    high = phased_record(synth, two_tone_time, 0.5 * without, (0.4, 2.2))
+    forward = cancellation(high, low, -30.0, synth.start, synth.length)[0]
+    backward = cancellation(low, high, -30.0, synth.start, synth.length)[0]
+    assert forward.ratio == pytest.approx(-0.5, abs=1e-3)
+    assert backward.ratio == pytest.approx(1.0, abs=1e-3)
+
+
+def test_cancelling_vector_needs_the_tones(synth, two_tone_time):
+    low = phased_record(synth, two_tone_time, 1e-3, (0.4, 2.2))
+    silent = phased_record(synth, two_tone_time, 1e-3, (0.4, 2.2), tone=0.0)
+    with pytest.raises(MeasureError, match="reads zero"):
+        cancellation(silent, low, -30.0, synth.start, synth.length)
+    no_if = Record(["time", "vrf"], np.column_stack([two_tone_time, np.zeros_like(two_tone_time)]), source="no vif")
+    with pytest.raises(MeasureError):
+        cancellation(no_if, low, -30.0, synth.start, synth.length)
+
