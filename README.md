@@ -73,8 +73,10 @@ core-minutes), of which the spec check took 816 s and the pytest suite 15 s.
 ## Use
 
 ```
-make sim     # the twotone bench at tt, with its figures
-make test    # pytest, the open items, then signoff run on every configuration
+make sim          # the twotone bench at tt, with its figures
+make layout       # build/gds/prestage_core.gds, drawn from cells/prestage_core.spice
+make layout-png   # doc/prestage_core_layout.png from that GDS
+make test         # the layout, pytest, the open items, then signoff run on every configuration
 ```
 
 The project needs `signoff`, the sign-off command installed on the machine
@@ -90,7 +92,7 @@ CI runs `.ci/run`, which installs numpy and pytest and calls `make test`.
 | `cells/` | the SPICE subcircuits |
 | `benches/` | ngspice testbenches and their post-processing scripts |
 | `measure/` | spectrum, intercept and settling measurements used by the benches |
-| `scripts/` | gm/ID sweeps (`gmid.py`) and the kernel run (`kernels.py`) |
+| `scripts/` | gm/ID sweeps (`gmid.py`), the kernel run (`kernels.py`), the core's layout (`prestage_core_layout.py`) and its picture (`layout_png.py`) |
 | `doc/` | design review, design notes, gm/ID tables, recorded attempts |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement code, test cases and planted faults |
