@@ -2,7 +2,7 @@ mobkern headroom at the top two-tone level, VDS over VDSAT and the quad current
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
-.param vdd=1.8 pin=-21
+.param vdd=1.8 pin=-27
 .param side={0.5*sqrt(0.8*pwr(10, pin/10))}
 .param period={1/2.4g} edge=40p
 

@@ -2,7 +2,7 @@ mobkern linearizer gain, two-tone intercepts with LINEN high and then low
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
-.param vdd=1.8 pin=-27 linen_level=1
+.param vdd=1.8 pin=-33 linen_level=1
 .param side={0.5*sqrt(0.8*pwr(10, pin/10))}
 .param period={1/2.4g} edge=40p
 
@@ -41,10 +41,10 @@ set wr_singlescale
 set wr_vecnames
 alterparam linen_level = 1
 set index = 0
-foreach level -27 -24 -21
+foreach level -36 -33 -30
   alterparam pin = $level
   reset
-  tran 2p 240n 0 2p
+  tran 2p 320n 0 2p
   let vif = v(ifp) - v(ifn)
   let vrf = v(rfp) - v(rfn)
   wrdata high{$index}.txt vif vrf
@@ -55,10 +55,10 @@ end
 
 alterparam linen_level = 0
 set index = 0
-foreach level -30 -27 -24
+foreach level -33 -30 -27
   alterparam pin = $level
   reset
-  tran 2p 240n 0 2p
+  tran 2p 320n 0 2p
   let vif = v(ifp) - v(ifn)
   let vrf = v(rfp) - v(rfn)
   wrdata low{$index}.txt vif vrf

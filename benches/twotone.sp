@@ -1,8 +1,8 @@
-mobkern coherent two-tone, 2.450 and 2.460 GHz at three levels
+mobkern coherent two-tone, 2.450 and 2.460 GHz at -36, -33 and -30 dBm
 .lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/mobkern.spice
 
-.param vdd=1.8 pin=-27 linen_level=1
+.param vdd=1.8 pin=-33 linen_level=1
 .param side={0.5*sqrt(0.8*pwr(10, pin/10))}
 .param period={1/2.4g} edge=40p
 
@@ -40,10 +40,10 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set index = 0
-foreach level -27 -24 -21
+foreach level -36 -33 -30
   alterparam pin = $level
   reset
-  tran 2p 240n 0 2p
+  tran 2p 320n 0 2p
   let vif = v(ifp) - v(ifn)
   let vrf = v(rfp) - v(rfn)
   wrdata level{$index}.txt vif vrf
