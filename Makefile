@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_DEPS := numpy==2.4.6 pytest==8.3.4
 PYTHON_EXE ?= python3
 
-.PHONY: test deps pytest pending signoff sim gmid layout layout-png clean
+.PHONY: test deps pytest pending signoff sim gmid layout layout-png crossings mismatch linearizer-corners clean
 
 test: layout pytest pending signoff
 
@@ -32,6 +32,22 @@ layout:
 
 layout-png: layout
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/prestage_core.gds doc/prestage_core_layout.png 1000
+
+# runs outside CI, whose figures are recorded in doc/design_notes.rst
+CROSSINGS := ss_cold_low,ff_low_hot,tt_high,tt_low,sf,fs
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+crossings: deps layout
+	signoff sim scripts/crossings/mobkern.toml function ifband startup powerdown wakeup --corner $(CROSSINGS) --samples 0 --out build/crossings/mobkern
+	signoff sim scripts/crossings/mobkern_schematic.toml headroom --corner $(CROSSINGS) --out build/crossings/schematic
+	signoff sim scripts/crossings/prestage_core.toml core --corner $(CROSSINGS) --out build/crossings/core
+
+mismatch: deps layout
+	signoff sim $(CONFIG) twotone --corner tt --samples 30 --seed 7 --out build/mismatch
+	python3 scripts/even_pair_mismatch.py --samples 16
+
+linearizer-corners: deps layout
+	signoff sim $(CONFIG) linearizer --corner $(CORNERS) --samples 0 --out build/linearizer
 
 clean:
 	rm -rf build
