@@ -205,6 +205,34 @@ figure comes from the first build's LINEN-high steps of 3.20 and 3.37 over
 room at tt, and raising the even-order pair to 0.9 mA a device takes about
 0.4 mA of it.
 
+Two-tone levels
+---------------
+
+The fifth-order term of the cascade is about 0.2 of the LINEN-low IM3 at
+-21 dBm a tone, in the first build and in the redesigned pre-stage alike, and
+it falls by 6 dB for every 3 dB of level. A step slope inside 2.5 to 3.5
+therefore bounds how deep the cancellation may be at the top level. Where the
+fifth-order term opposes the residual third-order term (an overshoot, with
+|C/I| above 1), it must stay below 0.27 of the residual at the top level.
+Where the two add (an undershoot), the bound is 0.47. With the first build's
+levels (top at -21 dBm) no residual under about 0.8 could be quoted at all.
+The levels are therefore -36, -33 and -30 dBm a tone with LINEN high (the
+twotone bench, the linearizer's LINEN-high state and the mismatch samples)
+and -33, -30 and -27 dBm with LINEN low. With the top level at -30 dBm, a
+residual of about 0.11 (overshoot) or 0.06 (undershoot) is the deepest that
+the slope rule can quote, at every corner and mismatch sample. The two states
+share -33 and -30 dBm, and the linearizer bench reads C/I at -33 dBm.
+
+The numerical floor was studied with single -33 dBm runs of the whole mixer
+at tt (scratch decks built from the twotone bench). A reltol of 1e-5 against
+1e-4 and a step of 1 ps against 2 ps left the IM3 within 0.01 dB and the floor
+unchanged at 113 dB below the tone, so the floor is not set by the
+integration. It is set by a slow settling of the tone amplitude, by parts per
+million, after the start. With the window from 120 ns instead of 40 ns the
+floor falls to 135 dB below the tone, which keeps the 20 dB margin at
+-36 dBm down to a residual near 0.05. The benches therefore run to 320 ns at
+a 2 ps step, which takes about 60 s of one core a level at tt.
+
 Headroom
 --------
 
