@@ -3,7 +3,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_DEPS := numpy==2.4.6 pytest==8.3.4
 PYTHON_EXE ?= python3
 
-.PHONY: test deps pytest pending signoff sim gmid layout layout-png crossings mismatch linearizer-corners clean
+.PHONY: test deps pytest pending signoff sim gmid gds layout layout-png crossings mismatch linearizer-corners clean
 
 test: layout pytest pending signoff
 
@@ -27,10 +27,15 @@ sim: deps
 gmid:
 	python3 scripts/gmid.py
 
-layout:
+gds:
 	$(PYTHON_EXE) scripts/prestage_core_layout.py
 
-layout-png: layout
+# the mixer's rows simulate the extraction with its fingers merged
+layout: gds
+	signoff extract signoff/prestage_core.toml prestage_core
+	python3 scripts/merge_fingers.py build/extracted/prestage_core.spice build/extracted/prestage_core_merged.spice
+
+layout-png: gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/prestage_core.gds doc/prestage_core_layout.png 1000
 
 # runs outside CI, whose figures are recorded in doc/design_notes.rst
