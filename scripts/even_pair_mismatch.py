@@ -34,7 +34,10 @@ MODELS = (
 )
 VARIANT = "even_pair_nfet"
 PAIR = ("xm1a", "xm2a")
-START, LENGTH = 40e-9, 200e-9
+START, LENGTH = 120e-9, 200e-9
+# signoff's start-up settings; without ngbehavior=hsa ngspice picks the kit's model bin
+# from a multi-finger device's total width, and the currents come out wrong
+INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 
 DECK = """even-order pair mismatch, seed {seed}
 .param MC_MM_SWITCH={switch} MC_PR_SWITCH=0 corner_factor=1 process_mc_factor=1 mismatch_factor=1
@@ -68,7 +71,7 @@ cifn ifn 0 250f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-tran 2p 240n 0 2p
+tran 2p 320n 0 2p
 let vif = v(ifp) - v(ifn)
 let vrf = v(rfp) - v(rfn)
 wrdata {record} vif vrf
@@ -104,6 +107,7 @@ def prepare(folder, kit):
         raise MeasureError(f"found {changed} of the even-order devices {' '.join(PAIR)} in {core}")
     core.write_text("\n".join(lines) + "\n")
     (folder / "variant.spice").write_text(variant(kit))
+    (folder / ".spiceinit").write_text(INIT)
 
 
 def sample(folder, kit, seed, switch, pin):
@@ -112,7 +116,8 @@ def sample(folder, kit, seed, switch, pin):
     deck = folder / f"{name}.sp"
     models = "\n".join(f".include {kit}/libs.tech/combined/{name}" for name in MODELS)
     deck.write_text(DECK.format(seed=seed, switch=switch, pin=pin, models=models, folder=folder, record=record))
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, env=environment)
     if done.returncode != 0 or not record.exists():
         raise MeasureError(f"ngspice failed on {deck}: {done.stdout[-300:]}{done.stderr[-300:]}")
     level = measure_level(read_record(record), pin, START, LENGTH)
@@ -128,7 +133,7 @@ def spread(values):
 def main():
     parser = argparse.ArgumentParser(prog="even_pair_mismatch.py")
     parser.add_argument("--samples", type=int, default=16)
-    parser.add_argument("--level", type=float, default=-27.0, help="available power a tone (dBm)")
+    parser.add_argument("--level", type=float, default=-33.0, help="available power a tone (dBm)")
     parser.add_argument("--jobs", type=int, default=4)
     parser.add_argument("--first-seed", type=int, default=101)
     options = parser.parse_args()
