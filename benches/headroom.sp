@@ -39,7 +39,7 @@ cifn ifn 0 250f
 .save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
-.save @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
 
 .control
@@ -71,6 +71,12 @@ print headroom_v
 let side_current = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
 let quad_current_ratio = vecmin(side_current)/mean(side_current)
 print quad_current_ratio
+
+* quad margin while a device carries most of its side current, printed beside the row
+let quad_margin = abs(@m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat])
+let quad_off = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] lt 0.5*side_current
+let quad_on = vecmin(quad_margin + 10*quad_off)
+print quad_on
 .endc
 
 .end
