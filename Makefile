@@ -1,8 +1,14 @@
 CONFIG := signoff/mobkern.toml
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_DEPS := numpy==2.4.6 pytest==8.3.4
+PYTHON_EXE ?= python3
 
-.PHONY: test pytest pending signoff sim gmid clean
+.PHONY: test deps pytest pending signoff sim gmid layout layout-png crossings mismatch linearizer-corners clean
 
-test: pytest pending signoff
+test: layout pytest pending signoff
+
+deps:
+	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_DEPS)
 
 pytest:
 	python3 -m pytest -q tests
@@ -11,14 +17,37 @@ pending:
 	@echo "open items in signoff/pending:"
 	@cat signoff/pending
 
+# every configuration runs, and any one that fails fails the target
 signoff:
-	signoff run $(CONFIG)
+	@status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
 
-sim:
+sim: deps
 	signoff sim $(CONFIG) twotone --corner tt --samples 0
 
 gmid:
 	python3 scripts/gmid.py
+
+layout:
+	$(PYTHON_EXE) scripts/prestage_core_layout.py
+
+layout-png: layout
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/prestage_core.gds doc/prestage_core_layout.png 1000
+
+# runs outside CI, whose figures are recorded in doc/design_notes.rst
+CROSSINGS := ss_cold_low,ff_low_hot,tt_high,tt_low,sf,fs
+CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
+
+crossings: deps layout
+	signoff sim scripts/crossings/mobkern.toml function ifband startup powerdown wakeup --corner $(CROSSINGS) --samples 0 --out build/crossings/mobkern
+	signoff sim scripts/crossings/mobkern_schematic.toml headroom --corner $(CROSSINGS) --out build/crossings/schematic
+	signoff sim scripts/crossings/prestage_core.toml core --corner $(CROSSINGS) --out build/crossings/core
+
+mismatch: deps layout
+	signoff sim $(CONFIG) twotone --corner tt --samples 30 --seed 7 --out build/mismatch
+	python3 scripts/even_pair_mismatch.py --samples 16
+
+linearizer-corners: deps layout
+	signoff sim $(CONFIG) linearizer --corner $(CORNERS) --samples 0 --out build/linearizer
 
 clean:
 	rm -rf build
