@@ -38,9 +38,11 @@ cifn ifn 0 250f
 .save @m.xdut.xpre.xcore.xm7b.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xpre.xcore.xm7b.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat]
-.save @m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[vdsat]
+.save @m.xdut.xload.xsp.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xload.xsp.msky130_fd_pr__pfet_01v8[vdsat]
 .save @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vds] @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vdsat]
 .save @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
+.save @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
+.save v(xdut.xquad.gate_p) v(xdut.xquad.gate_n)
 
 .control
 set num_threads=1
@@ -55,7 +57,7 @@ let follower = vecmin(abs(@m.xdut.xpre.xcore.xm7a.msky130_fd_pr__nfet_01v8[vds])
 let sink = vecmin(abs(@m.xdut.xpre.xcore.xm7b.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xpre.xcore.xm7b.msky130_fd_pr__nfet_01v8[vdsat]))
 let pair = vecmin(abs(@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgm.xm1.msky130_fd_pr__nfet_01v8[vdsat]))
 let tail = vecmin(abs(@m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[vdsat]))
-let bleeder = vecmin(abs(@m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[vdsat]))
+let source = vecmin(abs(@m.xdut.xload.xsp.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xload.xsp.msky130_fd_pr__pfet_01v8[vdsat]))
 let headroom_v = main
 let headroom_v = (headroom_v + even - abs(headroom_v - even))/2
 let headroom_v = (headroom_v + injector - abs(headroom_v - injector))/2
@@ -63,11 +65,11 @@ let headroom_v = (headroom_v + follower - abs(headroom_v - follower))/2
 let headroom_v = (headroom_v + sink - abs(headroom_v - sink))/2
 let headroom_v = (headroom_v + pair - abs(headroom_v - pair))/2
 let headroom_v = (headroom_v + tail - abs(headroom_v - tail))/2
-let headroom_v = (headroom_v + bleeder - abs(headroom_v - bleeder))/2
-print main even injector follower sink pair tail bleeder
+let headroom_v = (headroom_v + source - abs(headroom_v - source))/2
+print main even injector follower sink pair tail source
 print headroom_v
 
-* quad side current, lowest over its mean; zero means the quad cut off
+* quad side current, lowest over its mean, commutation dip included; zero means the quad cut off
 let side_current = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
 let quad_current_ratio = vecmin(side_current)/mean(side_current)
 print quad_current_ratio
@@ -77,6 +79,14 @@ let quad_margin = abs(@m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[vds]) - abs(@m.
 let quad_off = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] lt 0.5*side_current
 let quad_on = vecmin(quad_margin + 10*quad_off)
 print quad_on
+
+* both sides and the gate difference for the flat-top clipping figure
+let side_p = @m.xdut.xquad.xm1.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm2.msky130_fd_pr__nfet_01v8[id]
+let side_n = @m.xdut.xquad.xm3.msky130_fd_pr__nfet_01v8[id] + @m.xdut.xquad.xm4.msky130_fd_pr__nfet_01v8[id]
+let gate = v(xdut.xquad.gate_p) - v(xdut.xquad.gate_n)
+set wr_singlescale
+set wr_vecnames
+wrdata headroom.txt side_p side_n gate
 .endc
 
 .end

@@ -5,13 +5,13 @@ mobkern if bandwidth, quad held in one switching state
 .include cells/quad.spice
 .include cells/if_load.spice
 
-.param vdd=1.8 hold=0.3
+.param vdd=1.8 hold=0.22
 
 vdd vdd 0 {vdd}
 xbias vdd 0 en linen nmain neven nfol ntail ngate pinj pbleed lobias bias
 xgm vdd 0 gp gn qp qn ntail ngate pbleed gm_pair
 xquad 0 lop lon qp qn ifp ifn lobias quad
-xload vdd 0 ifp ifn if_load
+xload vdd 0 ifp ifn pbleed if_load
 
 * enables through 1 kohm
 ven sen 0 {vdd}

@@ -15,8 +15,8 @@ rrfn srfn rfn 50
 * lo ports idle through 50 ohm; the quad gates are held at the LO peaks
 rlop lop 0 50
 rlon lon 0 50
-vholdp xdut.xquad.gate_p 0 {0.88*vdd + state*swing}
-vholdn xdut.xquad.gate_n 0 {0.88*vdd - state*swing}
+vholdp xdut.xquad.gate_p 0 {0.995*vdd + state*swing}
+vholdn xdut.xquad.gate_n 0 {0.995*vdd - state*swing}
 
 ven sen 0 {vdd}
 vlinen slinen 0 {vdd}

@@ -38,7 +38,7 @@ cifn ifn 0 250f
 * the pre-stage core is drawn, so its stages are read from outside it
 .save v(xdut.xpre.drp) v(xdut.xpre.folp) v(xdut.gp) i(l.xdut.xpre.xld.lind)
 .save @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[id]
-.save @m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[id]
+.save @m.xdut.xload.xsp.msky130_fd_pr__pfet_01v8[id]
 
 .control
 set num_threads=1
@@ -66,11 +66,11 @@ let i_even_pair = i(l.xdut.xpre.xld.lind)
 let v_follower_cc = v(xdut.xpre.folp) - v(xdut.gp)
 
 let i_tail = @m.xdut.xgm.xmt.msky130_fd_pr__nfet_01v8[id]
-let i_bleeder = @m.xdut.xgm.xmbp.msky130_fd_pr__pfet_01v8[id]
+let i_source = @m.xdut.xload.xsp.msky130_fd_pr__pfet_01v8[id]
 let v_if_common = (v(ifp) + v(ifn))/2
 set wr_singlescale
 set wr_vecnames
-wrdata wakeup.txt i_main_line i_follower_line i_tail_line i_gate_line i_even_line i_injector_line i_bleeder_line i_main_less_injector i_even_pair v_follower_cc i_tail i_bleeder v_if_common
+wrdata wakeup.txt i_main_line i_follower_line i_tail_line i_gate_line i_even_line i_injector_line i_bleeder_line i_main_less_injector i_even_pair v_follower_cc i_tail i_source v_if_common
 .endc
 
 .end

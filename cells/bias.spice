@@ -58,10 +58,11 @@ xinjector_off PINJ enable VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=
 xbleeder_off PBLEED enable VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ holds a line with no current
 
 * lo gate bias divider
-* the two lengths set the ratio (0.88 of VDD, for the quad gate drive) and about 24 uA at tt
-xlo_top VDD LOBIAS VSS sky130_fd_pr__res_high_po w=1 l=24 $ 8 kohm
-xlo_bottom LOBIAS divider_foot VSS sky130_fd_pr__res_high_po w=1 l=180 $ 58 kohm
-xlo_off divider_foot enable VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 kohm, under 0.3% of the divider
+* the two lengths set the ratio and about 9 uA at tt. LOBIAS sits 10 mV under VDD at 1.62 V,
+* because the gm pair's headroom at ss_hot rises one for one with it
+xlo_top VDD LOBIAS VSS sky130_fd_pr__res_high_po w=1 l=3 $ 1 kohm
+xlo_bottom LOBIAS divider_foot VSS sky130_fd_pr__res_high_po w=1 l=600 $ 200 kohm, 0.995 of VDD
+xlo_off divider_foot enable VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 $ 0.1 kohm, under 0.1% of the divider
 xlobias_off LOBIAS enable VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ only holds a node with no current
 
 .ends bias

@@ -10,7 +10,7 @@ xbias VDD VSS EN LINEN NMAIN NEVEN NFOL NTAIL NGATE PINJ PBLEED LOBIAS bias
 xpre VDD VSS RFP RFN GP GN NMAIN NEVEN NFOL PINJ prestage
 xgm VDD VSS GP GN QP QN NTAIL NGATE PBLEED gm_pair
 xquad VSS LOP LON QP QN IFP IFN LOBIAS quad
-xload VDD VSS IFP IFN if_load
+xload VDD VSS IFP IFN PBLEED if_load
 
 * estimated wire loads of the top nets
 cwrfp RFP VSS 30f
