@@ -1,25 +1,32 @@
 #!/usr/bin/env python3
-"""Kernel run at tt: pre-stage A1 and A2 of each pair at 4.9 GHz, and the gm pair's B1, B2 and B3.
+"""Kernel run on the schematic at one corner of signoff/mobkern.limits.toml.
 
-Runs ngspice on the schematic with the PDK's typical models and prints one table.
+Prints the pre-stage's A1, A2 of each pair, A3 and Z_X, the cascade IM3 with LINEN high and low
+at the top two-tone level, and the gm pair's B1, B2 and B3.
 """
 
 import argparse
 import math
 import os
+import re
 import subprocess
 import sys
 import tempfile
+import tomllib
+from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
+
+import numpy as np
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure.records import read_record  # noqa: E402
+from measure.records import MeasureError, read_record  # noqa: E402
 from measure.spectrum import phasor  # noqa: E402
 
-MODELS = ".lib {pdk}/sky130A/libs.tech/combined/sky130.lib.spice tt"
+LIMITS = ROOT / "signoff" / "mobkern.limits.toml"
 START, LENGTH = 40e-9, 200e-9
+TOP_LEVEL = -21
 
 LO = """
 vlop slop 0 pulse(-0.4 0.4 0 40p 40p {period/2-40p} {period})
@@ -28,15 +35,18 @@ rlop slop lop 50
 rlon slon lon 50
 """
 
-# the whole mixer, one tone at the pins; the common mode at the gm pair gates gives A2
+# the whole mixer, one or two tones at the pins; the common mode at the gm pair gates gives A2,
+# the difference at 2.44 GHz gives A3 and the IF at 40 MHz the cascade's IM3
 PRESTAGE = """kernel run, pre-stage
-{models}
+{header}
 .include {root}/cells/mobkern.spice
-.param vdd=1.8 period={{1/2.4g}} side=0.01
+.param period={{1/2.4g}} side={side} second={second}
 vdd vdd 0 {{vdd}}
 xdut vdd 0 rfp rfn lop lon ifp ifn en linen mobkern
-vrfp srfp 0 sin(0 {{side}} 2.45g)
-vrfn srfn 0 sin(0 {{-side}} 2.45g)
+vrfp1 srfp1 0 sin(0 {{side}} 2.45g)
+vrfp2 srfp srfp1 sin(0 {{second}} 2.46g)
+vrfn1 srfn1 0 sin(0 {{-side}} 2.45g)
+vrfn2 srfn srfn1 sin(0 {{-second}} 2.46g)
 rrfp srfp rfp 50
 rrfn srfn rfn 50
 {lo}
@@ -44,28 +54,59 @@ ven en 0 {{vdd}}
 vlinen linen 0 {linen}
 cifp ifp 0 250f
 cifn ifn 0 250f
-.save v(rfp) v(rfn) v(xdut.gp) v(xdut.gn)
+.save v(rfp) v(rfn) v(xdut.gp) v(xdut.gn) v(ifp) v(ifn) i(vdd)
 .control
 set num_threads=1
 tran 1p {stop} 0 1p
 let vrf = v(rfp) - v(rfn)
 let vdiff = v(xdut.gp) - v(xdut.gn)
 let vcommon = (v(xdut.gp) + v(xdut.gn))/2
+let vif = v(ifp) - v(ifn)
+let supply = -i(vdd)
 set wr_singlescale
 set wr_vecnames
-wrdata {{out}} vrf vdiff vcommon
+wrdata {{out}} vrf vdiff vcommon vif supply
+.endc
+.end
+"""
+
+# operating point and a 1 A ac current into X, LO static and pins terminated
+IMPEDANCE = """kernel run, node X
+{header}
+.include {root}/cells/mobkern.spice
+vdd vdd 0 {{vdd}}
+xdut vdd 0 rfp rfn lop lon ifp ifn en linen mobkern
+rrfp rfp 0 50
+rrfn rfn 0 50
+vlop lop 0 -0.4
+vlon lon 0 0.4
+ven en 0 {{vdd}}
+vlinen linen 0 {{vdd}}
+iprobe 0 xdut.xpre.x dc 0 ac 1
+cifp ifp 0 250f
+cifn ifn 0 250f
+.control
+set num_threads=1
+op
+let even_current = @m.xdut.xpre.xcore.xm1a.msky130_fd_pr__nfet_01v8[id]
+let main_current = @m.xdut.xpre.xcore.xm3a.msky130_fd_pr__nfet_01v8[id]
+print even_current main_current
+ac lin 1 4.9g 4.9g
+let impedance_real = real(v(xdut.xpre.x))
+let impedance_imag = imag(v(xdut.xpre.x))
+print impedance_real impedance_imag
 .endc
 .end
 """
 
 # gm pair, quad and IF load driven at the gates through 1 pF from 100 ohm
 GILBERT = """kernel run, gm pair
-{models}
+{header}
 .include {root}/cells/bias.spice
 .include {root}/cells/gm_pair.spice
 .include {root}/cells/quad.spice
 .include {root}/cells/if_load.spice
-.param vdd=1.8 period={{1/2.4g}} side={side} common={common}
+.param period={{1/2.4g}} side={side} common={common}
 vdd vdd 0 {{vdd}}
 xbias vdd 0 vdd vdd nmain neven nfol ntail ngate pinj pbleed lobias bias
 rmain nmain 0 2k
@@ -103,66 +144,161 @@ wrdata {{out}} vif vdiff vcommon
 """
 
 
+def header(name, vdd=None, limits=LIMITS):
+    """Model, temperature and supply lines of a corner in the limits file, with the supply optionally moved."""
+    corners = {entry["name"]: entry for entry in tomllib.loads(Path(limits).read_text())["corner"]}
+    if name not in corners:
+        raise MeasureError(f"no corner {name} in {limits} (has {' '.join(corners)})")
+    corner = corners[name]
+    library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+    passive = corner.get("res", "typ")
+    if passive == "typ":
+        lines = [f".lib {library} {corner['process']}"]
+    else:
+        # the kit pairs its passive corners with typical transistors only, so the
+        # process section is written out with the passive files swapped in
+        section = re.search(rf"^\.lib {corner['process']}[ \t]*$(.*?)^\.endl", library.read_text(), re.S | re.M)[1]
+        section = section.replace("res_nom", f"res_{passive}").replace("cap_nom", f"cap_{passive}")
+        section = section.replace("res_typical__cap_typical", f"res_{passive}__cap_{passive}")
+        lines = [re.sub(r"^\.include (\S+)", lambda match: f".include {library.parent / match[1]}", line)
+                 for line in section.splitlines() if line.startswith(".")]
+    lines += [f".temp {corner['temp']}", f".param vdd={corner['vdd'] if vdd is None else vdd}"]
+    return "\n".join(lines)
+
+
+def printed(text, name):
+    """A value that ngspice printed as 'name = value'."""
+    found = re.findall(rf"^{re.escape(name)} = (\S+)\s*$", text, re.M)
+    if len(found) != 1:
+        raise MeasureError(f"{name} printed {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise MeasureError(f"{name} printed as {found[0]!r}") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{name} printed as {found[0]}")
+    return value
+
+
+def third_order(product, first, second):
+    """Third-order kernel from the 2f1 - f2 product of tones of complex amplitude first and second."""
+    cube = 0.75 * first ** 2 * second.conjugate()
+    if not abs(cube) > 0:
+        raise MeasureError("third-order kernel needs two tones of non-zero amplitude")
+    return product / cube
+
+
 def simulate(text, folder, name):
     deck = folder / f"{name}.sp"
     out = folder / f"{name}.txt"
-    if deck.exists() and out.exists() and deck.read_text() == text.replace("{out}", str(out)):
-        return read_record(out)
-    deck.write_text(text.replace("{out}", str(out)))
+    log = folder / f"{name}.log"
+    text = text.replace("{out}", str(out))
+    if deck.exists() and log.exists() and deck.read_text() == text:
+        return log.read_text(), out
+    log.unlink(missing_ok=True)
+    deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
-    if done.returncode != 0 or not out.exists():
+    if done.returncode != 0 or ("wrdata" in text and not out.exists()):
         raise SystemExit(f"ngspice failed on {deck}: {done.stdout[-400:]}{done.stderr[-400:]}")
-    return read_record(out)
+    log.write_text(done.stdout)
+    return done.stdout, out
 
 
 def tone(record, column, frequency):
     return phasor(record.scale, record.column(column), START, LENGTH, frequency)
 
 
+def angle(value):
+    return math.degrees(math.atan2(value.imag, value.real))
+
+
 def main():
     parser = argparse.ArgumentParser(prog="kernels.py")
+    parser.add_argument("--corner", default="tt", help="corner of signoff/mobkern.limits.toml (default tt)")
+    parser.add_argument("--vdd", type=float, help="supply in volts, instead of the corner's")
+    parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
+    parser.add_argument("--prestage-only", action="store_true", help="leave out the gm pair runs")
     parser.add_argument("--keep", help="folder for the decks and records (default: a temporary one)")
     options = parser.parse_args()
     folder = Path(options.keep or tempfile.mkdtemp(prefix="kernels"))
     folder.mkdir(parents=True, exist_ok=True)
-    models = MODELS.format(pdk=os.environ.get("PDK_ROOT", "/opt/pdk"))
-    stop = f"{START + LENGTH:.3g}"
-    common = dict(models=models, root=ROOT, lo=LO, stop=stop)
+    try:
+        lines = header(options.corner, options.vdd)
+    except MeasureError as error:
+        raise SystemExit(f"kernels.py: {error}")
+    common = dict(header=lines, root=ROOT, lo=LO, stop=f"{START + LENGTH:.3g}")
 
-    rows = []
-    kernels = {}
+    # one tone at -33 dBm for A1 and A2, two at the top level for A3 and the cascade IM3
+    top = 0.5 * math.sqrt(0.8 * 10 ** (TOP_LEVEL / 10))
+    decks = {"impedance": IMPEDANCE.format(**common)}
     for linen, label in (("{vdd}", "high"), ("0", "low")):
-        record = simulate(PRESTAGE.format(linen=linen, **common), folder, f"prestage_{label}")
-        pins = tone(record, "vrf", 2.45e9)
-        a1 = tone(record, "vdiff", 2.45e9) / pins
+        decks[f"prestage_{label}"] = PRESTAGE.format(linen=linen, side=0.01, second=0, **common)
+        decks[f"twotone_{label}"] = PRESTAGE.format(linen=linen, side=top, second=top, **common)
+    side = 0.02
+    if not options.prestage_only:
+        decks["gilbert_twotone"] = GILBERT.format(side=side, common=0, two=1, **common)
+        decks["gilbert_cross"] = GILBERT.format(side=side, common=0.01, two=0, **common)
+    with ThreadPoolExecutor(max_workers=options.jobs) as pool:
+        runs = dict(zip(decks, pool.map(lambda name: simulate(decks[name], folder, name), decks)))
+    record = {name: read_record(out) for name, (_, out) in runs.items() if name != "impedance"}
+
+    kernels = {}
+    for label in ("high", "low"):
+        single, two = record[f"prestage_{label}"], record[f"twotone_{label}"]
+        pins = tone(single, "vrf", 2.45e9)
+        a1 = tone(single, "vdiff", 2.45e9) / pins
         # common mode at 4.9 GHz per square of the differential pin voltage (its 2w part is A^2/2)
-        a2 = tone(record, "vcommon", 4.9e9) / (pins ** 2 / 2)
-        kernels[label] = (a1, a2)
-    a1, a2_total = kernels["high"]
-    a2_main = kernels["low"][1]
+        a2 = tone(single, "vcommon", 4.9e9) / (pins ** 2 / 2)
+        first, second = tone(two, "vrf", 2.45e9), tone(two, "vrf", 2.46e9)
+        a3 = third_order(tone(two, "vdiff", 2.44e9), first, second)
+        cascade = third_order(tone(two, "vif", 40e6), first, second)
+        back = tone(two, "vif", 50e6) / tone(two, "vdiff", 2.45e9)
+        relative = tone(two, "vif", 40e6) / tone(two, "vif", 50e6)
+        kernels[label] = (a1, a2, a3, cascade, back, relative)
+    a1, a2_total, _, _, _, relative_high = kernels["high"]
+    _, a2_main, a3, cascade_low, back, relative_low = kernels["low"]
     a2_even = a2_total - a2_main
-    rows += [("A1, pins to gm pair gates, 2.45 GHz", a1, ""),
-             ("A2 of the main pair, 4.9 GHz", a2_main, "1/V"),
-             ("A2 of the even-order pair, 4.9 GHz", a2_even, "1/V"),
-             ("A2 net, LINEN high", a2_total, "1/V")]
+    # C and I relative to each state's own 50 MHz tone, so that the residual reads as the intercept's shift
+    ratio = relative_high / relative_low - 1
+    text = runs["impedance"][0]
+    impedance = complex(printed(text, "impedance_real"), printed(text, "impedance_imag"))
+    rows = [("A1, pins to gm pair gates, 2.45 GHz", a1, ""),
+            ("A2 of the main pair, 4.9 GHz", a2_main, "1/V"),
+            ("A2 of the even-order pair, 4.9 GHz", a2_even, "1/V"),
+            ("A2 net, LINEN high", a2_total, "1/V"),
+            ("A3, pre-stage own, LINEN low", a3, "1/V^2"),
+            ("Z_X, 4.9 GHz", impedance, "ohm"),
+            (f"cascade IM3 kernel, LINEN low, {TOP_LEVEL} dBm", cascade_low, "1/V^2"),
+            ("pre-stage share of it", a3 * back / cascade_low, ""),
+            ("C/I", ratio, "")]
 
     # B1 and B3 from two equal tones at the gates, B2 from a common-mode tone at 4.91 GHz
-    side = 0.02
-    two = simulate(GILBERT.format(side=side, common=0, two=1, **common), folder, "gilbert_twotone")
-    gates = tone(two, "vdiff", 2.45e9)
-    b1 = tone(two, "vif", 50e6) / gates
-    im3 = tone(two, "vif", 40e6) / tone(two, "vif", 50e6)
-    b3 = im3 * 4 / 3 / abs(gates) ** 2 * b1
-    cross = simulate(GILBERT.format(side=side, common=0.01, two=0, **common), folder, "gilbert_cross")
-    # (gm/Vov) vcm vd puts vcm*vd/2 at 4.91 - 2.45 = 2.46 GHz, which the quad takes to 60 MHz
-    b2 = tone(cross, "vif", 60e6) / tone(cross, "vif", 50e6) * 2 / tone(cross, "vcommon", 4.91e9) * b1
-    rows += [("B1, gm pair gates to IF, 2.45 GHz to 50 MHz", b1, ""),
-             ("B2, cross term, 4.91 GHz common mode", b2, "1/V"),
-             ("B3, third order", b3, "1/V^2")]
+    if not options.prestage_only:
+        two = record["gilbert_twotone"]
+        gates = tone(two, "vdiff", 2.45e9)
+        b1 = tone(two, "vif", 50e6) / gates
+        im3 = tone(two, "vif", 40e6) / tone(two, "vif", 50e6)
+        b3 = im3 * 4 / 3 / abs(gates) ** 2 * b1
+        cross = record["gilbert_cross"]
+        # (gm/Vov) vcm vd puts vcm*vd/2 at 4.91 - 2.45 = 2.46 GHz, which the quad takes to 60 MHz
+        b2 = tone(cross, "vif", 60e6) / tone(cross, "vif", 50e6) * 2 / tone(cross, "vcommon", 4.91e9) * b1
+        rows += [("B1, gm pair gates to IF, 2.45 GHz to 50 MHz", b1, ""),
+                 ("B2, cross term, 4.91 GHz common mode", b2, "1/V"),
+                 ("B3, third order", b3, "1/V^2")]
 
+    residual = abs(1 + ratio)
+    high = record["prestage_high"]
+    inside = high.scale >= START
+    supply = np.trapezoid(high.column("supply")[inside], high.scale[inside]) / (high.scale[-1] - high.scale[inside][0])
+    vdd = re.search(r"vdd=(\S+)", lines)[1]
+    print(f"corner {options.corner}, {vdd} V, schematic")
     print(f"{'kernel':46} {'magnitude':>11} {'phase':>8}  unit")
     for name, value, unit in rows:
-        print(f"{name:46} {abs(value):11.4g} {math.degrees(math.atan2(value.imag, value.real)):7.1f}  {unit}")
+        print(f"{name:46} {abs(value):11.4g} {angle(value):7.1f}  {unit}")
+    print(f"residual abs(1 + C/I) {residual:.4g}, linearizer gain {10 * math.log10(1 / residual):.2f} dB")
+    print(f"even-order device {1e3 * printed(text, 'even_current'):.3f} mA, "
+          f"main device {1e3 * printed(text, 'main_current'):.3f} mA, "
+          f"supply {1e3 * supply:.2f} mA with the LO running")
     print(f"records in {folder}")
 
 

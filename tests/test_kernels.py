@@ -1,0 +1,59 @@
+import importlib.util
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from measure.records import MeasureError
+from measure.spectrum import phasor
+
+ROOT = Path(__file__).resolve().parent.parent
+spec = importlib.util.spec_from_file_location("kernels", ROOT / "scripts" / "kernels.py")
+kernels = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(kernels)
+
+
+def test_third_order_from_a_cubic():
+    time = np.linspace(0, 240e-9, 120001)
+    first, second = 0.03 * np.exp(0.4j), 0.02 * np.exp(-1.1j)
+    drive = np.real(first * np.exp(2j * np.pi * 2.45e9 * time) + second * np.exp(2j * np.pi * 2.46e9 * time))
+    output = 1.5 * drive - 4.0 * drive**3
+    product = phasor(time, output, 40e-9, 200e-9, 2.44e9)
+    assert kernels.third_order(product, first, second) == pytest.approx(-4.0, rel=1e-3)
+    assert kernels.third_order(product, second, first) != pytest.approx(-4.0, rel=0.1)
+
+
+def test_third_order_needs_both_tones():
+    with pytest.raises(MeasureError, match="non-zero"):
+        kernels.third_order(1e-6, 0.03, 0j)
+
+
+def test_printed_value():
+    text = "No. of Data Rows : 1\neven_current = 7.112896e-04\nmain_current = 1.95e-03\n"
+    assert kernels.printed(text, "even_current") == pytest.approx(7.112896e-4)
+    assert kernels.printed(text, "main_current") == pytest.approx(1.95e-3)
+
+
+@pytest.mark.parametrize("text", ["", "even_current = nan\n", "even_current = 7e-4,2\n",
+                                  "even_current = 1\neven_current = 2\n"])
+def test_printed_value_garbled(text):
+    with pytest.raises(MeasureError):
+        kernels.printed(text, "even_current")
+
+
+def test_header_of_each_corner():
+    typical = kernels.header("tt")
+    assert typical.splitlines()[0].endswith("sky130.lib.spice tt")
+    assert ".temp 27" in typical and ".param vdd=1.8" in typical
+    assert ".param vdd=1.62" in kernels.header("tt", 1.62)
+    cold = kernels.header("ss_cold")
+    assert "parameters_fet_ss.spice" in cold and "parameters_res_high.spice" in cold
+    assert "res_high__cap_high.spice" in cold and "res_nom" not in cold and "res_typical" not in cold
+    assert ".temp -40" in cold and ".param vdd=1.62" in cold
+    assert math.isclose(float(kernels.header("ff_hot").split("vdd=")[1]), 1.98)
+
+
+def test_header_of_an_unknown_corner():
+    with pytest.raises(MeasureError, match="no corner"):
+        kernels.header("tt_warm")
