@@ -26,6 +26,9 @@ from measure.spectrum import phasor  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "mobkern.limits.toml"
 START, LENGTH = 40e-9, 200e-9
+# signoff's start-up settings, so that the kit's models read as in the benches; without them a
+# deep cancellation came out with a LINEN-high IM3 1.4 times lower than the linearizer bench's
+INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
 TOP_LEVEL = -21
 
 LO = """
@@ -197,7 +200,9 @@ def simulate(text, folder, name):
         return log.read_text(), out
     log.unlink(missing_ok=True)
     deck.write_text(text)
-    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True)
+    (folder / ".spiceinit").write_text(INIT)
+    environment = dict(os.environ, SPICE_USERINIT_DIR=str(folder))
+    done = subprocess.run(["ngspice", "-b", str(deck)], capture_output=True, text=True, env=environment)
     if done.returncode != 0 or ("wrdata" in text and not out.exists()):
         raise SystemExit(f"ngspice failed on {deck}: {done.stdout[-400:]}{done.stderr[-400:]}")
     log.write_text(done.stdout)

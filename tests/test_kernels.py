@@ -1,5 +1,6 @@
 import importlib.util
 import math
+import types
 from pathlib import Path
 
 import numpy as np
@@ -57,3 +58,23 @@ def test_header_of_each_corner():
 def test_header_of_an_unknown_corner():
     with pytest.raises(MeasureError, match="no corner"):
         kernels.header("tt_warm")
+
+
+def test_simulation_reads_the_signoff_start_up(tmp_path, monkeypatch):
+    seen = {}
+
+    def fake(command, capture_output, text, env):
+        seen["init"] = (Path(env["SPICE_USERINIT_DIR"]) / ".spiceinit").read_text()
+        return types.SimpleNamespace(returncode=0, stdout="done\n", stderr="")
+
+    monkeypatch.setattr(kernels.subprocess, "run", fake)
+    stdout, _ = kernels.simulate("deck\n.end\n", tmp_path, "run")
+    assert stdout == "done\n"
+    assert "set ngbehavior=hsa" in seen["init"] and "set num_threads=1" in seen["init"]
+
+
+def test_failed_simulation_stops(tmp_path, monkeypatch):
+    failed = types.SimpleNamespace(returncode=1, stdout="error\n", stderr="")
+    monkeypatch.setattr(kernels.subprocess, "run", lambda *arguments, **options: failed)
+    with pytest.raises(SystemExit, match="ngspice failed"):
+        kernels.simulate("deck\nwrdata {out} v\n.end\n", tmp_path, "run")
