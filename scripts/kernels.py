@@ -2,7 +2,8 @@
 """Kernel run on the schematic at one corner of signoff/mobkern.limits.toml.
 
 Prints the pre-stage's A1, A2 of each pair, A3 and Z_X, the cascade IM3 with LINEN high and low
-at the top two-tone level, and the gm pair's B1, B2 and B3.
+at the linearizer bench's C/I level with its third and fifth orders apart, and the gm pair's B1, B2
+and B3.
 """
 
 import argparse
@@ -25,11 +26,13 @@ from measure.records import MeasureError, read_record  # noqa: E402
 from measure.spectrum import phasor  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "mobkern.limits.toml"
-START, LENGTH = 40e-9, 200e-9
+START, LENGTH = 120e-9, 200e-9
 # signoff's start-up settings, so that the kit's models read as in the benches; without them a
 # deep cancellation came out with a LINEN-high IM3 1.4 times lower than the linearizer bench's
 INIT = "set num_threads=1\nset ng_nomodcheck\nset norefvalue\nset ngbehavior=hsa\n"
-TOP_LEVEL = -21
+LEVEL = -33
+# a second pair of two-tone runs this far above LEVEL splits the third order from the fifth
+UPPER = 6
 
 LO = """
 vlop slop 0 pulse(-0.4 0.4 0 40p 40p {period/2-40p} {period})
@@ -42,7 +45,7 @@ rlon slon lon 50
 # the difference at 2.44 GHz gives A3 and the IF at 40 MHz the cascade's IM3
 PRESTAGE = """kernel run, pre-stage
 {header}
-.include {root}/cells/mobkern.spice
+.include {cells}/mobkern.spice
 .param period={{1/2.4g}} side={side} second={second}
 vdd vdd 0 {{vdd}}
 xdut vdd 0 rfp rfn lop lon ifp ifn en linen mobkern
@@ -60,7 +63,7 @@ cifn ifn 0 250f
 .save v(rfp) v(rfn) v(xdut.gp) v(xdut.gn) v(ifp) v(ifn) i(vdd)
 .control
 set num_threads=1
-tran 1p {stop} 0 1p
+tran 2p {stop} 0 2p
 let vrf = v(rfp) - v(rfn)
 let vdiff = v(xdut.gp) - v(xdut.gn)
 let vcommon = (v(xdut.gp) + v(xdut.gn))/2
@@ -76,7 +79,7 @@ wrdata {{out}} vrf vdiff vcommon vif supply
 # operating point and a 1 A ac current into X, LO static and pins terminated
 IMPEDANCE = """kernel run, node X
 {header}
-.include {root}/cells/mobkern.spice
+.include {cells}/mobkern.spice
 vdd vdd 0 {{vdd}}
 xdut vdd 0 rfp rfn lop lon ifp ifn en linen mobkern
 rrfp rfp 0 50
@@ -91,15 +94,19 @@ cifn ifn 0 250f
 .control
 set num_threads=1
 op
-let even_current = @m.xdut.xpre.xcore.xm1a.msky130_fd_pr__nfet_01v8[id]
-let main_current = @m.xdut.xpre.xcore.xm3a.msky130_fd_pr__nfet_01v8[id]
-print even_current main_current
-ac lin 1 4.9g 4.9g
+* the even-order pair draws the whole tank current; a drawn core has no device names to probe
+let even_current = l.xdut.xpre.xld.lind#branch / 2
+print even_current
+{main}ac lin 1 4.9g 4.9g
 let impedance_real = real(v(xdut.xpre.x))
 let impedance_imag = imag(v(xdut.xpre.x))
 print impedance_real impedance_imag
 .endc
 .end
+"""
+
+MAIN = """let main_current = @m.xdut.xpre.xcore.xm3a.msky130_fd_pr__nfet_01v8[id]
+print main_current
 """
 
 # gm pair, quad and IF load driven at the gates through 1 pF from 100 ohm
@@ -111,14 +118,11 @@ GILBERT = """kernel run, gm pair
 .include {root}/cells/if_load.spice
 .param period={{1/2.4g}} side={side} common={common}
 vdd vdd 0 {{vdd}}
-xbias vdd 0 vdd vdd nmain neven nfol ntail ngate pinj pbleed lobias bias
+{stack}
 rmain nmain 0 2k
 reven neven 0 10k
 rfol nfol 0 10k
 rpinj vdd pinj 10k
-xgm vdd 0 gp gn qp qn ntail ngate pbleed gm_pair
-xquad 0 lop lon qp qn ifp ifn lobias quad
-xload vdd 0 ifp ifn if_load
 vcm scm 0 sin(0 {{common}} 4.91g)
 vdp sdp scm sin(0 {{side}} 2.45g)
 vdq sdq sdp sin(0 {{side*two}} 2.46g)
@@ -135,7 +139,7 @@ cifn ifn 0 250f
 .save v(ifp) v(ifn) v(gp) v(gn)
 .control
 set num_threads=1
-tran 1p {stop} 0 1p
+tran 2p {stop} 0 2p
 let vif = v(ifp) - v(ifn)
 let vdiff = v(gp) - v(gn)
 let vcommon = (v(gp) + v(gn))/2
@@ -145,6 +149,45 @@ wrdata {{out}} vif vdiff vcommon
 .endc
 .end
 """
+
+
+# nets of the stack instances in the gm pair deck; any other port joins the net of its own name
+STACK = (("xbias", "bias", {"VSS": "0", "EN": "vdd", "LINEN": "vdd"}),
+         ("xgm", "gm_pair", {"VSS": "0", "INP": "gp", "INN": "gn", "OUTP": "qp", "OUTN": "qn"}),
+         ("xquad", "quad", {"VSS": "0", "INP": "qp", "INN": "qn"}),
+         ("xload", "if_load", {"VSS": "0"}))
+
+
+def instance(label, cell, nets, folder=ROOT / "cells"):
+    """Instance line of a cell, with its ports in the order of its own .subckt line."""
+    path = Path(folder) / f"{cell}.spice"
+    text = re.sub(r"\n\+", " ", path.read_text()) if path.exists() else ""
+    found = re.search(rf"^\.subckt\s+{cell}\s+(.*)$", text, re.M | re.I)
+    if not found:
+        raise MeasureError(f"no .subckt {cell} in {folder}/{cell}.spice")
+    ports = [port for port in found[1].split() if "=" not in port]
+    return " ".join([label] + [nets.get(port.upper(), port.lower()) for port in ports] + [cell])
+
+
+def core_cells(core, folder):
+    """A copy of cells/ in which prestage_core is the one subcircuit of that name in the netlist given."""
+    found = re.search(r"^\.subckt\s+prestage_core\s.*?^\.ends\b.*?$", core.read_text() if core.exists() else "",
+                      re.M | re.S | re.I)
+    if not found:
+        raise SystemExit(f"kernels.py: no .subckt prestage_core in {core}")
+    folder.mkdir(parents=True, exist_ok=True)
+    for path in (ROOT / "cells").glob("*.spice"):
+        (folder / path.name).write_text(path.read_text())
+    (folder / "prestage_core.spice").write_text(found[0] + "\n")
+    return folder
+
+
+def orders(lower, upper, lower_square, upper_square):
+    """Third- and fifth-order parts of a kernel read at two levels, k = k3 + k5 |u|^2."""
+    if not upper_square > lower_square > 0:
+        raise MeasureError("the two levels must differ and be above zero")
+    fifth = (upper - lower) / (upper_square - lower_square)
+    return lower - fifth * lower_square, fifth
 
 
 def header(name, vdd=None, limits=LIMITS):
@@ -224,6 +267,7 @@ def main():
     parser.add_argument("--jobs", type=int, default=1, help="ngspice runs at once")
     parser.add_argument("--prestage-only", action="store_true", help="leave out the gm pair runs")
     parser.add_argument("--keep", help="folder for the decks and records (default: a temporary one)")
+    parser.add_argument("--core", help="netlist of prestage_core to run in place of the schematic, such as its extraction")
     options = parser.parse_args()
     folder = Path(options.keep or tempfile.mkdtemp(prefix="kernels"))
     folder.mkdir(parents=True, exist_ok=True)
@@ -231,18 +275,28 @@ def main():
         lines = header(options.corner, options.vdd)
     except MeasureError as error:
         raise SystemExit(f"kernels.py: {error}")
-    common = dict(header=lines, root=ROOT, lo=LO, stop=f"{START + LENGTH:.3g}")
+    cells = ROOT / "cells"
+    if options.core:
+        cells = core_cells(Path(options.core), folder / "cells")
+    common = dict(header=lines, root=ROOT, cells=cells, lo=LO, stop=f"{START + LENGTH:.3g}")
+    try:
+        stack = "\n".join(instance(*entry) for entry in STACK)
+    except MeasureError as error:
+        raise SystemExit(f"kernels.py: {error}")
 
-    # one tone at -33 dBm for A1 and A2, two at the top level for A3 and the cascade IM3
-    top = 0.5 * math.sqrt(0.8 * 10 ** (TOP_LEVEL / 10))
-    decks = {"impedance": IMPEDANCE.format(**common)}
+    # one tone at -33 dBm for A1 and A2, two at LEVEL and at LEVEL + UPPER for A3 and the cascade IM3
+    levels = {"": LEVEL, "_upper": LEVEL + UPPER}
+    main_probe = "" if options.core else MAIN
+    decks = {"impedance": IMPEDANCE.format(main=main_probe, **common)}
     for linen, label in (("{vdd}", "high"), ("0", "low")):
         decks[f"prestage_{label}"] = PRESTAGE.format(linen=linen, side=0.01, second=0, **common)
-        decks[f"twotone_{label}"] = PRESTAGE.format(linen=linen, side=top, second=top, **common)
+        for suffix, level in levels.items():
+            amplitude = 0.5 * math.sqrt(0.8 * 10 ** (level / 10))
+            decks[f"twotone_{label}{suffix}"] = PRESTAGE.format(linen=linen, side=amplitude, second=amplitude, **common)
     side = 0.02
     if not options.prestage_only:
-        decks["gilbert_twotone"] = GILBERT.format(side=side, common=0, two=1, **common)
-        decks["gilbert_cross"] = GILBERT.format(side=side, common=0.01, two=0, **common)
+        decks["gilbert_twotone"] = GILBERT.format(side=side, common=0, two=1, stack=stack, **common)
+        decks["gilbert_cross"] = GILBERT.format(side=side, common=0.01, two=0, stack=stack, **common)
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         runs = dict(zip(decks, pool.map(lambda name: simulate(decks[name], folder, name), decks)))
     record = {name: read_record(out) for name, (_, out) in runs.items() if name != "impedance"}
@@ -259,12 +313,18 @@ def main():
         cascade = third_order(tone(two, "vif", 40e6), first, second)
         back = tone(two, "vif", 50e6) / tone(two, "vdiff", 2.45e9)
         relative = tone(two, "vif", 40e6) / tone(two, "vif", 50e6)
-        kernels[label] = (a1, a2, a3, cascade, back, relative)
-    a1, a2_total, _, _, _, relative_high = kernels["high"]
-    _, a2_main, a3, cascade_low, back, relative_low = kernels["low"]
+        upper = record[f"twotone_{label}_upper"]
+        relative_upper = tone(upper, "vif", 40e6) / tone(upper, "vif", 50e6)
+        square = abs(first * second)
+        upper_square = abs(tone(upper, "vrf", 2.45e9) * tone(upper, "vrf", 2.46e9))
+        split = orders(relative / square, relative_upper / upper_square, square, upper_square)
+        kernels[label] = (a1, a2, a3, cascade, back, relative, split, square)
+    a1, a2_total, _, _, _, relative_high, (third_high, fifth_high), square = kernels["high"]
+    _, a2_main, a3, cascade_low, back, relative_low, (third_low, fifth_low), _ = kernels["low"]
     a2_even = a2_total - a2_main
     # C and I relative to each state's own 50 MHz tone, so that the residual reads as the intercept's shift
     ratio = relative_high / relative_low - 1
+    small_signal = third_high / third_low - 1
     text = runs["impedance"][0]
     impedance = complex(printed(text, "impedance_real"), printed(text, "impedance_imag"))
     rows = [("A1, pins to gm pair gates, 2.45 GHz", a1, ""),
@@ -273,9 +333,12 @@ def main():
             ("A2 net, LINEN high", a2_total, "1/V"),
             ("A3, pre-stage own, LINEN low", a3, "1/V^2"),
             ("Z_X, 4.9 GHz", impedance, "ohm"),
-            (f"cascade IM3 kernel, LINEN low, {TOP_LEVEL} dBm", cascade_low, "1/V^2"),
+            (f"cascade IM3 kernel, LINEN low, {LEVEL} dBm", cascade_low, "1/V^2"),
             ("pre-stage share of it", a3 * back / cascade_low, ""),
-            ("C/I", ratio, "")]
+            (f"C/I, {LEVEL} dBm", ratio, ""),
+            ("C/I, third order alone", small_signal, ""),
+            (f"fifth order over I, LINEN low, {LEVEL} dBm", fifth_low * square / third_low, ""),
+            (f"fifth order over I, LINEN high, {LEVEL} dBm", fifth_high * square / third_low, "")]
 
     # B1 and B3 from two equal tones at the gates, B2 from a common-mode tone at 4.91 GHz
     if not options.prestage_only:
@@ -296,13 +359,14 @@ def main():
     inside = high.scale >= START
     supply = np.trapezoid(high.column("supply")[inside], high.scale[inside]) / (high.scale[-1] - high.scale[inside][0])
     vdd = re.search(r"vdd=(\S+)", lines)[1]
-    print(f"corner {options.corner}, {vdd} V, schematic")
+    print(f"corner {options.corner}, {vdd} V, {'core from ' + options.core if options.core else 'schematic'}")
     print(f"{'kernel':46} {'magnitude':>11} {'phase':>8}  unit")
     for name, value, unit in rows:
         print(f"{name:46} {abs(value):11.4g} {angle(value):7.1f}  {unit}")
-    print(f"residual abs(1 + C/I) {residual:.4g}, linearizer gain {10 * math.log10(1 / residual):.2f} dB")
-    print(f"even-order device {1e3 * printed(text, 'even_current'):.3f} mA, "
-          f"main device {1e3 * printed(text, 'main_current'):.3f} mA, "
+    print(f"residual abs(1 + C/I) {residual:.4g}, linearizer gain {10 * math.log10(1 / residual):.2f} dB "
+          f"at {LEVEL} dBm, third order alone {abs(1 + small_signal):.4g}")
+    main_current = "not probed" if options.core else f"{1e3 * printed(text, 'main_current'):.3f} mA"
+    print(f"even-order device {1e3 * printed(text, 'even_current'):.3f} mA, main device {main_current}, "
           f"supply {1e3 * supply:.2f} mA with the LO running")
     print(f"records in {folder}")
 

@@ -78,3 +78,40 @@ def test_failed_simulation_stops(tmp_path, monkeypatch):
     monkeypatch.setattr(kernels.subprocess, "run", lambda *arguments, **options: failed)
     with pytest.raises(SystemExit, match="ngspice failed"):
         kernels.simulate("deck\nwrdata {out} v\n.end\n", tmp_path, "run")
+
+
+def test_orders_from_two_levels():
+    third, fifth = -4.0 + 1.0j, 30.0 * np.exp(2.0j)
+    squares = 1e-4, 4e-4
+    kernel = [third + fifth * square for square in squares]
+    found = kernels.orders(*kernel, *squares)
+    assert found[0] == pytest.approx(third) and found[1] == pytest.approx(fifth)
+
+
+@pytest.mark.parametrize("squares", [(1e-4, 1e-4), (4e-4, 1e-4), (0.0, 1e-4)])
+def test_orders_need_two_levels(squares):
+    with pytest.raises(MeasureError, match="levels"):
+        kernels.orders(1.0, 2.0, *squares)
+
+
+def test_instance_follows_the_port_order(tmp_path):
+    (tmp_path / "if_load.spice").write_text(".subckt if_load VDD VSS IFP\n+ IFN PBLEED r=1\nr1 IFP VDD 1k\n.ends\n")
+    assert kernels.instance("xload", "if_load", {"VSS": "0"}, tmp_path) == "xload vdd 0 ifp ifn pbleed if_load"
+    with pytest.raises(MeasureError, match="no .subckt quad"):
+        kernels.instance("xquad", "quad", {}, tmp_path)
+
+
+def test_instance_of_the_committed_stack():
+    lines = [kernels.instance(*entry) for entry in kernels.STACK]
+    assert lines[1].startswith("xgm vdd 0 gp gn qp qn ") and lines[2].startswith("xquad 0 lop lon qp qn ")
+
+
+def test_core_in_place_of_the_schematic(tmp_path):
+    extraction = tmp_path / "run.spice"
+    extraction.write_text(".subckt bias A\n.ends\n.subckt prestage_core VDD VSS\nC0 VDD VSS 1f\n.ends\n.subckt quad B\n.ends\n")
+    cells = kernels.core_cells(extraction, tmp_path / "cells")
+    assert (cells / "prestage_core.spice").read_text() == ".subckt prestage_core VDD VSS\nC0 VDD VSS 1f\n.ends\n"
+    assert (cells / "mobkern.spice").read_text() == (ROOT / "cells" / "mobkern.spice").read_text()
+    extraction.write_text(".subckt quad B\n.ends\n")
+    with pytest.raises(SystemExit, match="no .subckt prestage_core"):
+        kernels.core_cells(extraction, tmp_path / "other")
