@@ -21,39 +21,29 @@ xcen RFN GEN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xrep NEVEN GEP VSS sky130_fd_pr__res_high_po w=1.41 l=12
 xren NEVEN GEN VSS sky130_fd_pr__res_high_po w=1.41 l=12
 
-* load resistors RA, 265 ohm
-xrap VDD DRP VSS sky130_fd_pr__res_high_po w=5.73 l=3.5
-xran VDD DRN VSS sky130_fd_pr__res_high_po w=5.73 l=3.5
+* load resistors RA, 400 ohm, and 1.9 kohm across the drains, so that the
+* common-mode load is 1.4 times the differential one (281 ohm)
+xrap VDD DRP VSS sky130_fd_pr__res_high_po w=5.73 l=5.28
+xran VDD DRN VSS sky130_fd_pr__res_high_po w=5.73 l=5.28
+xrdiff DRP DRN VSS sky130_fd_pr__res_high_po w=5.73 l=31.5
 
-* rlc network from X to VDD, resonant at 5.35 GHz with a loaded Q of 3.5
-* the tank sits above 4.9 GHz so that its lead there (+29 degrees, 300 ohm)
-* offsets the lag of the injector and follower poles. The MOS capacitance of
-* node X makes up nearly all of the tank capacitance, so Cd is a small trim.
-xld VDD X VSS tank_inductor l=3.1n q=10
-xrd VDD X VSS sky130_fd_pr__res_high_po w=5.73 l=40
+* rlc network from X to VDD, tuned on the extraction to lead by about +54 degrees
+* at 4.9 GHz, which offsets the lag of the cascode node, the drains' common mode
+* and the followers. The MOS capacitance of node X makes up nearly all of the tank
+* capacitance, so Cd is a small trim. Rd is narrow, because a wide body adds
+* enough substrate capacitance to pull the resonance down by 10%.
+xld VDD X VSS tank_inductor l=2.9n q=10
+xrd VDD X VSS sky130_fd_pr__res_high_po w=0.69 l=24
 xcd VDD X sky130_fd_pr__cap_mim_m3_1 w=2 l=2
 
-* injector gates, ac-coupled to X
-xcxp X GIP sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xcxn X GIN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-xrip PINJ GIP VSS sky130_fd_pr__res_high_po w=1.41 l=12
-xrin PINJ GIN VSS sky130_fd_pr__res_high_po w=1.41 l=12
+* injector gates, ac-coupled to X, 0.4 pF with 9 kohm gives 3.6 ns
+xcxp X GIP sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xcxn X GIN sky130_fd_pr__cap_mim_m3_1 w=14.1 l=14.1
+xrip PINJ GIP VSS sky130_fd_pr__res_high_po w=1.41 l=36
+xrin PINJ GIN VSS sky130_fd_pr__res_high_po w=1.41 l=36
 
 * follower outputs to the gm pair gates
 xccp FOLP OUTP sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xccn FOLN OUTN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
-
-* estimated wire loads of the core nets
-cwgmp GMP VSS 5f
-cwgmn GMN VSS 5f
-cwgep GEP VSS 8f
-cwgen GEN VSS 8f
-cwx X VSS 20f
-cwgip GIP VSS 5f
-cwgin GIN VSS 5f
-cwdrp DRP VSS 10f
-cwdrn DRN VSS 10f
-cwfolp FOLP VSS 8f
-cwfoln FOLN VSS 8f
 
 .ends prestage
