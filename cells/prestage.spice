@@ -21,11 +21,11 @@ xcen RFN GEN sky130_fd_pr__cap_mim_m3_1 w=22.4 l=22.4
 xrep NEVEN GEP VSS sky130_fd_pr__res_high_po w=1.41 l=12
 xren NEVEN GEN VSS sky130_fd_pr__res_high_po w=1.41 l=12
 
-* load resistors RA, 400 ohm, and 1.9 kohm across the drains, so that the
-* common-mode load is 1.4 times the differential one (281 ohm)
+* load resistors RA, 400 ohm, and 1.3 kohm across the drains, so that the
+* common-mode load is 1.6 times the differential one (250 ohm)
 xrap VDD DRP VSS sky130_fd_pr__res_high_po w=5.73 l=5.28
 xran VDD DRN VSS sky130_fd_pr__res_high_po w=5.73 l=5.28
-xrdiff DRP DRN VSS sky130_fd_pr__res_high_po w=5.73 l=31.5
+xrdiff DRP DRN VSS sky130_fd_pr__res_high_po w=5.73 l=22
 
 * rlc network from X to VDD, tuned on the extraction to lead by about +54 degrees
 * at 4.9 GHz, which offsets the lag of the cascode node, the drains' common mode
