@@ -56,3 +56,33 @@ output conductance at l = 0.15 um limits the tank's loaded Q near 3.5, and the
 injectors' gates add half of the capacitance at X. The next attempt belongs
 with the corner work, because the gm pair and quad must be rebalanced for the
 1.62 V stack in any case.
+
+Attempt 4
+---------
+
+The fourth attempt redesigned the pre-stage to the kernel budget in the
+design notes, on the stack with IF current sources and on the drawn core's
+extraction. The even-order pair is cascoded at X by one common-gate device
+with a wide-swing replica under its bias diode, so the diode sees the pair's
+VDS and the pair's current no longer follows the supply (1.008 and 1.100 mA a
+device at 1.62 and 1.98 V). The pair carries 1.06 mA a device. The main pair
+drains see RA of 400 ohm with 1.3 kohm across them, so the common-mode load
+is 1.6 times the differential one. The injectors are 1.5 times wider, Cx is
+0.4 pF, and the tank (2.9 nH, Rd 12 kohm) leads by 54 degrees at 4.9 GHz to
+offset the lag of the cascode node, the drains and the followers.
+
+The linearizer bench at tt on the extraction gives an IIP3 of +7.60 dBm with
+LINEN high and +1.59 dBm with LINEN low, every step within 3.00 to 3.01, so
+the gain is 6.01 dB. The cancelling vector at -33 dBm is 0.953 of I at 165.4
+degrees (residual 0.252) on the lower sideband and 0.969 at 166.2 degrees
+(residual 0.239) on the upper one. Every corner undershoots, because C/I falls
+to about 0.56 at ff_hot and 0.65 at ss_hot (kernel runs on the step with
+1.9 kohm across the drains), so no overshoot at tt could keep every corner on
+one side of full cancellation.
+
+Against the budget, the factor that fell shortest is the phase, 14 degrees
+from opposition, which alone holds the residual near 0.24. Z_X reached
+332 ohm against about 650 ohm, because the tank must lead by 54 degrees.
+A2 of the even-order pair is 2.91 1/V against 6.5, and the pre-stage's share
+of the LINEN-low IM3 rose to 0.52 against 0.2 or less. A1 fell to 1.22 at tt
+and 0.99 at ss_hot, which is why the conversion gain misses at ss_hot.
