@@ -41,34 +41,27 @@ with Q = 10 at 4.9 GHz (`cells/tank_inductor.spice`), because the PDK has none.
 
 ## Results
 
-Every figure below comes from `signoff run signoff/mobkern.toml` on the
-schematic netlists (no block is drawn yet), with the whole mixer as
-transistors. The worst value is over the corners of the row. Rows that are
-not met stand in `signoff/pending` with their figures.
+Figures from `make signoff` on the merged redesign: the mixer rows simulate the drawn pre-stage core's extraction (signoff labels every transistor row "schematic", but prestage_core is its extraction), the headroom rows the schematic. The whole run took 10 min 55 s on 8 cores.
 
 | Row | Limit | Worst | At | Status |
 |---|---|---|---|---|
-| function_tt, single-tone conversion gain | at least 10 dB | 12.20 dB | tt | met |
-| function, single-tone conversion gain | at least 10 dB | 6.33 dB | ss_hot | missed (13.4 to 13.9 dB elsewhere) |
-| conversion_gain, two-tone | at least 10 dB | 6.16 dB | ss_hot | missed |
-| iip3 | at least -3 dBm | -1.81 dBm | ff_hot | met (+1.89 dBm at tt) |
-| im3_slope, step farthest from 3 | 2.5 to 3.5 | 3.37 | ss_cold | met |
-| iip3_mismatch, 8 samples | at least -3 dBm | +1.58 dBm | tt | met |
-| linearizer_gain | at least 6 dB | 1.57 dB | tt | missed |
-| wakeup | at most 1 us | 0.160 us | ss_cold | met |
-| powerdown_current | at most 5 uA | 0.26 uA | ff_hot | met |
-| enabled_power | at most 20 mW | 17.9 mW | tt | met |
+| function_tt | at least 10 dB | 10.26 dB | tt | met |
+| function | at least 10 dB | 5.29 dB | ss_hot | missed (up to 11.87 dB elsewhere) |
+| conversion_gain | at least 10 dB | 5.29 dB | ss_hot | missed |
+| iip3 | at least -3 dBm | +2.51 dBm | ss_cold | met (up to +10.11 dBm) |
+| im3_slope | 2.5 to 3.5 | 3.07 | ff_cold | met |
+| iip3_mismatch, 8 samples | at least -3 dBm | +6.29 dBm | tt | met |
+| linearizer_gain | at least 6 dB | 6.01 dB | tt | met |
+| wakeup | at most 1 us | 0.227 us | ss_cold | met |
+| powerdown_current | at most 5 uA | 0.32 uA | ff_hot | met |
+| enabled_power | at most 20 mW | 19.06 mW | tt | met |
 | bias_startup | 0.98 to 1.02 | 1.000 | every corner | met |
-| if_bandwidth | at least 100 MHz | 161 MHz | ff_hot | met |
-| headroom (project row) | at least 0.1 V | -0.055 V | ss_hot | missed |
-| quad_current (project row) | at least 0.2 | 0.015 | ss_cold | missed |
+| if_bandwidth | at least 100 MHz | 147 MHz | ss_cold | met |
+| headroom, quad_current, quad_clipping (project rows, schematic) | | | every corner | met |
+| core_gain (project row, core alone) and the core's DRC and LVS | | | every corner | met |
 | model_cg, model_iip3, model_notch | | | | not built yet |
-| nf_dsb_estimate (stretch), an estimate from .noise | at most 15 dB | 26.9 dB | tt | missed |
-| iip3_spread (stretch), sigma of 8 samples | | 0.34 dB | tt | measured |
-
-One two-tone level (240 ns at a 1 ps step) takes 81 s of one core at tt. The
-whole of `.ci/run` on a clean clone took 13 min 57 s on 8 cores (81
-core-minutes), of which the spec check took 816 s and the pytest suite 15 s.
+| nf_dsb_estimate (stretch), an estimate | at most 15 dB | 28.7 dB | tt | missed |
+| iip3_spread (stretch), sigma of 8 samples | | 0.66 dB | tt | measured |
 
 ## Use
 
