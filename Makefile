@@ -38,7 +38,7 @@ layout: gds
 layout-png: gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/prestage_core.gds doc/prestage_core_layout.png 1000
 
-# runs outside CI, whose figures are recorded in doc/design_notes.rst
+# runs outside CI
 CROSSINGS := ss_cold_low,ff_low_hot,tt_high,tt_low,sf,fs
 CORNERS := tt,ss_cold,ss_hot,ff_hot,ff_cold
 

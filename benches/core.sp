@@ -1,5 +1,5 @@
 prestage core alone, differential gain from the main pair gates to the follower outputs at 2.45 GHz
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.lib $PDK_ROOT/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include cells/prestage_core.spice
 .include cells/tank_inductor.spice
 
