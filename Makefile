@@ -1,9 +1,10 @@
 CONFIG := signoff/mobkern.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-PYTHON_DEPS := numpy==2.4.6 pytest==8.3.4
+PYTHON_DEPS := numpy==2.4.6 pytest==8.3.4 matplotlib==3.11.2
 PYTHON_EXE ?= python3
+VALUES ?= build/signoff/mobkern/spec/values.csv
 
-.PHONY: test deps pytest pending signoff sim gmid gds layout layout-png crossings mismatch linearizer-corners clean
+.PHONY: test deps pytest pending signoff sim gmid gds layout layout-png datasheet-plots crossings mismatch linearizer-corners clean
 
 test: layout pytest pending signoff
 
@@ -37,6 +38,10 @@ layout: gds
 
 layout-png: gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/prestage_core.gds doc/prestage_core_layout.png 1000
+
+# the gain plot reads the values of a whole signoff run of $(CONFIG), which make signoff leaves
+datasheet-plots: deps layout-png
+	python3 scripts/datasheet_plots.py $(VALUES)
 
 # runs outside CI
 CROSSINGS := ss_cold_low,ff_low_hot,tt_high,tt_low,sf,fs
