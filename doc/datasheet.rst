@@ -7,10 +7,10 @@ LO at 2.400 GHz. Its IIP3 is raised by the interaction of two second-order
 kernels. An even-order pair in the pre-stage puts a common-mode current at the
 second harmonic into an RLC tank near 4.9 GHz, and the tank voltage is added
 as a common mode at the gates of the Gilbert transconductance pair. Through
-the pair's tail node its product with the differential signal is a
-third-order term that opposes the cascade's own (Asghari and Yavari, "Using
-interaction between two nonlinear systems to improve IIP3 in active mixers",
-Electronics Letters 50(2), equation 3).
+the pair's tail node its product with the differential signal is a third-order
+term that opposes the cascade's own (Asghari and Yavari, "Using interaction
+between two nonlinear systems to improve IIP3 in active mixers", Electronics
+Letters 50(2), equation 3).
 
 At tt the macro converts 10.26 dB and reaches an IIP3 of +7.62 dBm, of which
 the linearizer gives 6.04 dB, for 19.05 mW at 1.8 V (run A under Electrical
@@ -34,28 +34,28 @@ Design
 The pre-stage is a differential common-source main pair in strong inversion,
 loaded by 400 ohm to VDD on each drain and 1.3 kohm across the drains, so that
 its common-mode load is 1.6 times its differential load (250 ohm). Source
-followers drive the gm pair gates through coupling capacitors. The
-even-order pair takes the same RF input through its own coupling capacitors.
-Its drains are tied under one cascode, whose drain (node X) carries the tank
-(Ld, Rd and Cd to VDD). PMOS injectors, AC-coupled to X, add the tank's
-voltage as a common-mode current to the main pair drains. The tank leads by
-about 54 degrees at 4.9 GHz, which offsets the lag of the cascode node, the
-drains and the followers.
+followers drive the gm pair gates through coupling capacitors. The even-order
+pair takes the same RF input through its own coupling capacitors. Its drains
+are tied under one cascode, whose drain (node X) carries the tank (Ld, Rd and
+Cd to VDD). PMOS injectors, AC-coupled to X, add the tank's voltage as a
+common-mode current to the main pair drains. The tank leads by about 54
+degrees at 4.9 GHz, which offsets the lag of the cascode node, the drains and
+the followers.
 
-The gm pair runs on a simple tail mirror with a 3.2 pF tail capacitor, and
-the switching quad carries the whole pair current. The IF load is a poly
-resistor of 630 ohm to VDD on each side with a PMOS current source that
-carries about half of each side's current, so the drop on the resistor stays
-near 0.45 V at every corner. The bias cell is a beta multiplier on an n+
-diffusion reference with a start-up gated by EN. It feeds a line current to
-every stage and sets the quad's gate bias LOBIAS at 0.995 of VDD, clamped near
-1.91 V at 1.98 V. LINEN switches the even-order pair's bias line.
+The gm pair runs on a simple tail mirror with a 3.2 pF tail capacitor, and the
+switching quad carries the whole pair current. The IF load is a poly resistor
+of 630 ohm to VDD on each side with a PMOS current source that carries about
+half of each side's current, so the drop on the resistor stays near 0.45 V at
+every corner. The bias cell is a beta multiplier on an n+ diffusion reference
+with a start-up gated by EN. It feeds a line current to every stage and sets
+the quad's gate bias LOBIAS at 0.995 of VDD, clamped near 1.91 V at 1.98 V.
+LINEN switches the even-order pair's bias line.
 
 The circuit is hand-written SPICE under ``cells/``. The tank inductor is a
 lumped model of 2.9 nH with Q = 10 at 4.9 GHz, because the PDK has none (see
-Application notes). The main devices are listed below with their currents
-from the operating-point run of the design notes (Operating point, schematic,
-tt, 1.8 V, 27 C), which records no commit.
+Application notes). The main devices are listed below with their currents from
+the operating-point run of the design notes (Operating point, schematic, tt,
+1.8 V, 27 C), which records no commit.
 
 .. list-table::
    :header-rows: 1
@@ -404,11 +404,11 @@ below comes from the model.
      - at most 15 (stretch)
      - A, tt only
 
-The two-tone gain is the lowest of the three levels, which agree within
-0.01 dB at every corner. The enabled power and supply current at corners other
-than tt are printed by the wake-up testbench of run A, whose row judges power
-at tt alone. The noise figure is an estimate, because ngspice has no periodic
-noise analysis. It folds the RF path's noise factor with the quad held in each
+The two-tone gain is the lowest of the three levels, which agree within 0.01
+dB at every corner. The enabled power and supply current at corners other than
+tt are printed by the wake-up testbench of run A, whose row judges power at tt
+alone. The noise figure is an estimate, because ngspice has no periodic noise
+analysis. It folds the RF path's noise factor with the quad held in each
 switching state (17.9 dB at tt) over the LO harmonics and adds the IF part,
 both from .noise.
 
@@ -424,8 +424,8 @@ Limits not met
 
 The rows and cases below miss a limit of the specification or of the project.
 Every binding row and crossing among them stands in the open items of the
-sign-off configuration, and no release is cut while one does. The stretch
-rows are printed and gate nothing.
+sign-off configuration, and no release is cut while one does. The stretch rows
+are printed and gate nothing.
 
 .. list-table::
    :header-rows: 1
@@ -497,11 +497,11 @@ stands.
 
 Three further figures fall short of a limit at corners or samples where the
 specification does not apply it. The linearizer gain meets its 6 dB at tt by
-0.04 dB and is 2.64 to 4.70 dB at ss_cold, ss_hot and ff_hot. In run E the conversion gain
-of some mismatch samples at tt falls to 9.90 dB, while the gain row is judged
-without mismatch. The enabled power is 20.13 mW at ss_hot, 20.21 mW at ff_hot
-and 23.06 mW at ff_cold (run A), where the specification sets no power
-limit.
+0.04 dB and is 2.64 to 4.70 dB at ss_cold, ss_hot and ff_hot. In run E the
+conversion gain of some mismatch samples at tt falls to 9.90 dB, while the
+gain row is judged without mismatch. The enabled power is 20.13 mW at ss_hot,
+20.21 mW at ff_hot and 23.06 mW at ff_cold (run A), where the specification
+sets no power limit.
 
 Linearizer
 ----------
@@ -561,12 +561,11 @@ to 10 log10 of one over the residual abs(1 + C/I).
 Every corner undershoots (abs(C/I) under 1), so no IM3 notch lies inside the
 two-tone levels and every step slope stays within 2.99 to 3.07. The IIP3 with
 LINEN high is above that with LINEN low and above -3 dBm at every corner. The
-even-order pair's mismatch adds almost nothing to the IIP3 spread, which
-comes from the other devices (design notes, Mismatch, a schematic run at one
-level). At tt the conversion
-gain with LINEN low is 10.22 to 10.25 dB over the levels (run A), against
-10.26 dB with LINEN high. The supply current with LINEN low was not
-simulated.
+even-order pair's mismatch adds almost nothing to the IIP3 spread, which comes
+from the other devices (design notes, Mismatch, a schematic run at one level).
+At tt the conversion gain with LINEN low is 10.22 to 10.25 dB over the levels
+(run A), against 10.26 dB with LINEN high. The supply current with LINEN low
+was not simulated.
 
 .. model section follows
 
@@ -575,9 +574,9 @@ Power-down and wake-up
 
 With EN low the reference is cut, every NMOS line is pulled to VSS and every
 PMOS line to VDD. LOBIAS is pulled to VDD as well, because a quad bias at VSS
-would let the running LO put up to 2.4 V from a quad gate to its drain at
-1.98 V (Design review, R8). The start-up is gated by EN and its sense node is
-held at VSS while EN is low, so it cannot fight the power-down switches.
+would let the running LO put up to 2.4 V from a quad gate to its drain at 1.98
+V (Design review, R8). The start-up is gated by EN and its sense node is held
+at VSS while EN is low, so it cannot fight the power-down switches.
 
 .. list-table::
    :header-rows: 1
@@ -647,9 +646,9 @@ be AC-coupled off the macro. Every testbench drives the pins from 50 ohm on
 each side with a 0 V common mode, and each pin carries an estimated 30 fF of
 wiring. The input impedance at 2.45 GHz, and with it the return loss, was not
 simulated, and the gate and coupling capacitance of the two pairs loads the
-termination. The even-order pair sums its two drain currents, so a
-common-mode signal at the pins reaches the tank directly, and the source
-should be well balanced. Its balance was not characterised.
+termination. The even-order pair sums its two drain currents, so a common-mode
+signal at the pins reaches the tank directly, and the source should be well
+balanced. The effect of an imbalance was not characterised.
 
 LO drive
 ~~~~~~~~
@@ -665,20 +664,20 @@ and IF pins and LO noise were not characterised.
 IF load
 ~~~~~~~
 
-Each IF pin has 630 ohm of poly to VDD, a PMOS current source of about
-0.77 mA at tt, 0.3 pF to VDD, and 0.5 pF across the pair. Every figure was
-taken with 250 fF from each pin to VSS and no DC load. The IF common mode is
-1.16 to 1.57 V over the corners. A next stage that draws DC current changes
-the current in the 630 ohm resistors, and with it the IF common mode and the
-quad's margin over VDSAT, which is 0.109 V at ff_hot. The next stage should
-therefore be AC-coupled or present only a gate. The IF bandwidth, at least
-147 MHz with 250 fF a pin, falls with a larger load.
+Each IF pin has 630 ohm of poly to VDD, a PMOS current source of about 0.77 mA
+at tt, 0.3 pF to VDD, and 0.5 pF across the pair. Every figure was taken with
+250 fF from each pin to VSS and no DC load. The IF common mode is 1.16 to 1.57
+V over the corners. A next stage that draws DC current changes the current in
+the 630 ohm resistors, and with it the IF common mode and the quad's margin
+over VDSAT, which is 0.109 V at ff_hot. The next stage should therefore be
+AC-coupled or present only a gate. The IF bandwidth, at least 147 MHz with 250
+fF a pin, falls with a larger load.
 
 Tank inductor
 ~~~~~~~~~~~~~
 
-The PDK has no inductor, so Ld is a lumped model of 2.9 nH in series with
-the resistance that gives Q = 10 at 4.9 GHz, with 15 fF from each end to
+The PDK has no inductor, so Ld is a lumped model of 2.9 nH in series with the
+resistance that gives Q = 10 at 4.9 GHz, with 15 fF from each end to
 substrate. It sits outside the drawn core. An inductor must be supplied that
 matches this model at 4.9 GHz. The MOS capacitance at node X sets most of the
 tank capacitance, and the phase of C/I follows the tank, so an inductor of
