@@ -3,10 +3,11 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_DEPS := numpy==2.4.6 pytest==8.3.4 matplotlib==3.11.2
 PYTHON_EXE ?= python3
 VALUES ?= build/signoff/mobkern/spec/values.csv
+SWEEP ?= build/signoff/mobkern/spec/model/tt
 
-.PHONY: test deps pytest pending signoff sim gmid gds layout layout-png datasheet-plots crossings mismatch linearizer-corners clean
+.PHONY: test deps pytest pending signoff sim model gmid gds layout layout-png datasheet-plots crossings mismatch linearizer-corners clean
 
-test: layout pytest pending signoff
+test: layout model pytest pending signoff
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_DEPS)
@@ -39,9 +40,10 @@ layout: gds
 layout-png: gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/prestage_core.gds doc/prestage_core_layout.png 1000
 
-# the gain plot reads the values of a whole signoff run of $(CONFIG), which make signoff leaves
+# the plots read the values and the model bench's level sweep at tt of a whole signoff run
+# of $(CONFIG), which make signoff leaves
 datasheet-plots: deps layout-png
-	python3 scripts/datasheet_plots.py $(VALUES)
+	python3 scripts/datasheet_plots.py $(VALUES) $(SWEEP)
 
 # runs outside CI
 CROSSINGS := ss_cold_low,ff_low_hot,tt_high,tt_low,sf,fs
@@ -63,6 +65,12 @@ mismatch: deps layout
 
 linearizer-corners: deps layout
 	signoff sim $(CONFIG) linearizer --corner $(CORNERS) --samples 0 --out build/linearizer
+
+model: build/model/mobkern.osdi
+
+build/model/mobkern.osdi: model/mobkern.va
+	mkdir -p build/model
+	openvaf model/mobkern.va -o $@
 
 clean:
 	rm -rf build

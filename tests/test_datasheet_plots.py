@@ -87,5 +87,54 @@ def test_plot_is_written_and_small(tmp_path):
 def test_command_fails_without_a_row(tmp_path):
     lines = gain_lines("function", [(corner, 10.0) for corner in script.CORNERS])
     with pytest.raises(SystemExit, match="conversion_gain has no figure"):
-        script.main([str(values_file(tmp_path, lines)), "--out", str(tmp_path)])
+        script.main([str(values_file(tmp_path, lines)), str(tmp_path), "--out", str(tmp_path)])
     assert not (tmp_path / "conversion_gain.png").exists()
+
+
+def level_file(tmp_path, name, rows):
+    path = tmp_path / name
+    path.write_text("pin_dbm,p40_db,p50_db,p60_db,p70_db\n" + "".join(f"{row}\n" for row in rows))
+    return path
+
+
+def synthetic_sweep(levels, intercept=7.0, gain=3.0):
+    rows = []
+    for level in levels:
+        tone = level + gain
+        product = 3 * level + gain - 2 * intercept
+        rows.append(f"{level},{product},{tone},{tone},{product}")
+    return rows
+
+
+def test_levels_are_read_in_columns(tmp_path):
+    columns = script.read_levels(level_file(tmp_path, "sweep.csv", synthetic_sweep([-40, -39, -38])))
+    assert columns["pin_dbm"] == [-40.0, -39.0, -38.0]
+    assert columns["p40_db"] == [-131.0, -128.0, -125.0]
+    assert columns["p50_db"] == [-37.0, -36.0, -35.0]
+
+
+@pytest.mark.parametrize("rows, message", [
+    (["-40,1,2,3"], "not a number"),
+    (["-40,1,2,3,nan"], "not finite"),
+    (["-39,1,2,3,4", "-40,1,2,3,4"], "must rise"),
+])
+def test_garbled_levels_fail(tmp_path, rows, message):
+    with pytest.raises(script.PlotError, match=message):
+        script.read_levels(level_file(tmp_path, "sweep.csv", rows))
+
+
+def test_missing_level_file_fails(tmp_path):
+    with pytest.raises(script.PlotError, match="cannot read"):
+        script.read_levels(tmp_path / "sweep.csv")
+    (tmp_path / "empty.csv").write_text("level,value\n")
+    with pytest.raises(script.PlotError, match="columns"):
+        script.read_levels(tmp_path / "empty.csv")
+
+
+def test_sweep_plot_is_written_and_small(tmp_path):
+    model = script.read_levels(level_file(tmp_path, "sweep.csv", synthetic_sweep(range(-40, 6))))
+    points = script.read_levels(level_file(tmp_path, "transistor.csv", synthetic_sweep([-36, -33, -30])))
+    output = tmp_path / "plots" / "level_sweep.png"
+    script.plot_sweep(model, points, output)
+    assert output.read_bytes()[:8] == b"\x89PNG\r\n\x1a\n"
+    assert output.stat().st_size < 150_000
