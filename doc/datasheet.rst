@@ -567,7 +567,222 @@ At tt the conversion gain with LINEN low is 10.22 to 10.25 dB over the levels
 (run A), against 10.26 dB with LINEN high. The supply current with LINEN low
 was not simulated.
 
-.. model section follows
+Behavioural model
+-----------------
+
+``model/mobkern.va`` holds a Verilog-A model of the macro for system
+simulation, written as the Volterra cascade of the letter above (its
+equations 2 and 3). ``model/mobkern.spice`` wraps its three modules in a
+subcircuit ``mobkern`` with the macro's pins. OpenVAF compiles it (``make
+model`` writes ``build/model/mobkern.osdi``), and ngspice loads it with
+``pre_osdi`` in the control block. The model is continuous in time and uses
+no events.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Module
+     - Behaviour
+   * - ``mobkern_prestage``
+     - RF pins as rin in parallel with cin, and rcm to VSS. The differential
+       gate drive is A1 through one pole fp, plus A3 acting on the cube of
+       that pole's output, with an extra A3 part switched by LINEN. The
+       gate common mode is A2 acting on the square of the input, split into a band
+       at 2w and a band at dw. At 2w the main pair's share is flat and the
+       even-order pair's share passes a band-pass resonator at ftank with
+       quality qtank, switched by LINEN. The drive is limited as
+       vdmax tanh(vd/vdmax).
+   * - ``mobkern_gilbert``
+     - The gm pair and quad. The pair current is B1 vd + B3 vd^3 + B2(vc) vd,
+       where B2 carries the tail interaction at 2w and at dw. It is limited
+       as imax tanh(i/imax) and commutated by tanh(V(LOP,LON)/vlo).
+   * - ``mobkern_ifload``
+     - The IF load as one pole, rl with cl across the IF pins about the IF
+       common mode, and the enabled supply current idd.
+
+A kernel whose measured phase is not explained by a pole of the model is
+written as c + jq at its band's centre and built from the signal and its
+time derivative, which holds within the 10 MHz spread of a two-tone band.
+EN and LINEN act through smooth thresholds at VDD/2. The model has no
+wake-up dynamics and no noise.
+
+Fit
+~~~
+
+The model bench (``benches/model_bench.py``, the bench ``model`` of the
+sign-off configuration) fits the parameters at each corner to the
+transistors of that corner, with the pre-stage core extracted, and writes
+them as ``.model`` cards in ``model_<corner>.spice`` in its run folder.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameters
+     - Transistor run
+   * - a1, fp, a3c, a3q and the A2 gains
+     - Two-tone transient of the whole mixer at -33 dBm a tone, with LINEN
+       high and low, read at the pins and at the gm pair gates. The LINEN-low
+       kernels set the main pair's share and the difference sets the
+       even-order pair's.
+   * - ftank, qtank
+     - AC impedance at the tank node X from 3.5 to 6.5 GHz, fitted as a
+       parallel RLC
+   * - rin, cin
+     - Pin voltage of the -33 dBm run against its source
+   * - b1, b3c, b3q, b2 gains
+     - gm pair, quad and IF load driven at the gates: a two-tone run, and
+       runs with a common mode at 4.91 GHz and at 10 MHz beside a tone at
+       2.45 GHz
+   * - rl, cl
+     - AC impedance across the IF pins, 10 to 310 MHz
+   * - vdmax
+     - One tone at +5 dBm, the gate tone matched by the limited model
+   * - imax, idd
+     - DC current of the tail mirror, and the supply current of the -33 dBm
+       run
+
+The tanh limits add their own cube to A3 and B3 at small signal, and that
+cube is added back into a3c and b3c, so that the small-signal kernels of the
+fitted model stay those of the transistors. No parameter is set by hand.
+
+.. list-table:: Fitted values (run G)
+   :header-rows: 1
+
+   * - Corner
+     - ftank
+     - qtank
+     - rl
+     - cl
+     - vdmax
+     - imax
+     - idd
+   * - tt
+     - 5.561 GHz
+     - 5.15
+     - 573.9 ohm
+     - 738.6 fF
+     - 0.323 V
+     - 3.041 mA
+     - 10.58 mA
+   * - ss_cold
+     - 5.466 GHz
+     - 5.15
+     - 737.5 ohm
+     - 826.8 fF
+     - 0.298 V
+     - 2.398 mA
+     - 8.18 mA
+   * - ss_hot
+     - 5.602 GHz
+     - 4.86
+     - 603.1 ohm
+     - 665.1 fF
+     - 0.286 V
+     - 3.752 mA
+     - 12.43 mA
+   * - ff_hot
+     - 5.523 GHz
+     - 5.49
+     - 523.3 ohm
+     - 817.9 fF
+     - 0.350 V
+     - 2.828 mA
+     - 10.21 mA
+   * - ff_cold
+     - 5.682 GHz
+     - 5.17
+     - 391.1 ohm
+     - 654.2 fF
+     - 0.325 V
+     - 3.141 mA
+     - 11.65 mA
+
+Accuracy
+~~~~~~~~
+
+Run G is the model bench of the sign-off run, at the five corners. The model
+is simulated with the same sources and loads as the transistors, at -33 dBm a
+tone with LINEN high.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Conversion gain, model
+     - Conversion gain, transistors
+     - Difference
+     - Limit
+   * - tt
+     - 10.246 dB
+     - 10.256 dB
+     - 0.010 dB
+     - at most 1 dB
+   * - ss_cold
+     - 11.828 dB
+     - 11.876 dB
+     - 0.047 dB
+     - at most 1 dB
+   * - ss_hot
+     - 5.293 dB
+     - 5.300 dB
+     - 0.007 dB
+     - at most 1 dB
+   * - ff_hot
+     - 11.161 dB
+     - 11.160 dB
+     - 0.001 dB
+     - at most 1 dB
+   * - ff_cold
+     - 11.664 dB
+     - 11.681 dB
+     - 0.017 dB
+     - at most 1 dB
+
+At tt the IIP3 at -33 dBm is +7.37 dBm from the model and +7.63 dBm from the
+transistors, 0.26 dB apart against the specification's 2 dB. Read back from
+the fitted model, every kernel lies within 1.3% and 0.7 degrees of the
+transistors' at every corner, except B3 at ff_cold (3.4%) and the phase of
+B1, which the model puts 18 to 22 degrees early. That phase is common to the
+tone and its products, so neither gain nor IIP3 sees it.
+
+.. figure:: plots/level_sweep.png
+
+   Fundamental and lower IM3 at the IF against available power a tone, from
+   the model fitted at tt (lines) and from the transistors (markers), with the
+   1:1 and 3:1 lines through the three lowest levels. Run G, drawn by ``make
+   datasheet-plots``.
+
+The model's level sweep from -40 to +5 dBm gives an IIP3 of +7.37 dBm on the
+lower sideband and +7.44 dBm on the upper, which meets the stretch goal of
++5 dBm. It shows no IM3 notch, so the row model_notch (at least 10 dB) is
+not met. Because the cancellation at tt undershoots (C/I of 0.954 at 165.7
+degrees), the fifth-order term adds to the residual third-order one, and IM3
+rises faster than 3:1 from about -19 dBm. A notch would need the
+cancellation to overshoot. The transistor point at -20 dBm lies on the model's curve.
+Above about -10 dBm the curves follow the two one-parameter limits, vdmax
+and imax, and are indicative only.
+
+Simulating with the model
+~~~~~~~~~~~~~~~~~~~~~~~~~
+
+Include ``model/mobkern.spice`` and the cards of one corner, and load the
+OSDI file before the run:
+
+.. code-block:: none
+
+   .include model/mobkern.spice
+   .include model_tt.spice
+   xmixer vdd 0 rfp rfn lop lon ifp ifn en linen mobkern
+   .options reltol=1e-6 abstol=1e-12 vntol=1e-10 method=gear
+   .control
+   pre_osdi build/model/mobkern.osdi
+   tran 2p 320n 0 2p
+   .endc
+
+The tight tolerances resolve IM3 about 95 dB under the tone at -40 dBm. The
+trapezoidal rule rings on the model's derivative states above about -18 dBm,
+so gear is used, and an abstol under 1e-12 A stalls gear at the LO edges
+near -4 dBm.
 
 Power-down and wake-up
 ----------------------

@@ -1077,3 +1077,36 @@ IF-side IM3 from more gain
    swing, and the IM3 of the IF side took the linearizer gain at tt from 6.0
    to 3.9 dB. The change is not in the design
    (``doc/attempts/conversion_gain.rst``).
+
+Negative cubes in the model
+   OpenVAF's ``pow(x, 3)`` returns NaN for a negative x, which stopped the
+   first model transient at the first negative half-cycle. Every cube in
+   ``model/mobkern.va`` is written as a product.
+
+Derivative inside a product
+   A ``ddt()`` inside a product of the model stalled the transient at its
+   first step. Every derivative is now a state node of its own, a voltage
+   across 1 S.
+
+Model ringing on the trapezoidal rule
+   Above about -18 dBm the model's derivative states rang on the trapezoidal
+   rule and the run stalled. The model decks run on gear, whose records
+   repeat time points at breakpoints, so the bench drops the earlier of each
+   pair before its FFT. With abstol at 1e-15 A gear still stalled at the LO
+   edges at -4 dBm; 1e-12 A runs every level and leaves the tones at -40 to
+   -38 dBm unchanged to the fourth decimal.
+
+A3 fitted with LINEN low only
+   The first fit took A3 from the LINEN-low run, and the model's IIP3 at tt
+   was +3.10 dBm against the transistors' +7.63 dBm. The transistors' A3 is
+   3.68 at 68.5 degrees with LINEN high and 3.09 at -17.3 degrees with LINEN
+   low, because the even-order pair adds a cube of its own. The model gained
+   a LINEN-switched part of A3 (a3ec, a3eq), and the error fell to 0.26 dB.
+
+Unbounded polynomial at large levels
+   With the kernels as pure polynomials, the model drove the gm pair gates
+   to several volts above about -1 dBm and the level sweep stalled. The gate
+   drive is now limited as vdmax tanh(vd/vdmax), with vdmax fitted to the
+   transistors' gate tone at +5 dBm, and the pair current as imax
+   tanh(i/imax), with imax the tail mirror's current. Each limit's own cube
+   is added back into A3 or B3.

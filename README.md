@@ -65,7 +65,10 @@ extraction). The headroom rows run on the schematic.
 | headroom (project row, schematic, quad and IF sources included) | at least 0.1 V | 0.109 V | ff_hot | met |
 | quad_current, quad_clipping (project rows, schematic) | at least 0.2 | 0.228, 0.776 | ss_cold | met |
 | core_gain (project row, core alone) and the core's DRC and LVS | at least 1 dB | | every corner | met |
-| model_cg, model_iip3, model_notch | | | | not built yet |
+| model_cg (model) | at most 1 dB | 0.047 dB | ss_cold | met |
+| model_iip3 (model) | at most 2 dB | 0.26 dB | tt | met |
+| model_notch (model) | at least 10 dB | no notch (0 dB) | tt | missed, the cancellation undershoots; attempts in `doc/attempts/model_notch.rst` |
+| iip3_model_stretch (stretch, model) | at least +5 dBm | +7.37 dBm | tt | met |
 | nf_dsb_estimate (stretch), an estimate | at most 15 dB | 28.7 dB | tt | missed |
 | iip3_spread (stretch), sigma of 8 samples | | 0.48 dB | tt | measured |
 
@@ -78,6 +81,7 @@ kernels on the extraction) are tabulated in `doc/design_notes.rst`.
 make sim          # the twotone bench at tt, with its figures
 make layout       # build/gds/prestage_core.gds, drawn from cells/prestage_core.spice
 make layout-png   # doc/prestage_core_layout.png from that GDS
+make model        # build/model/mobkern.osdi, the Verilog-A model compiled by OpenVAF
 make test         # the layout, pytest, the open items, then signoff run on every configuration
 ```
 
@@ -88,6 +92,8 @@ make linearizer-corners   # the linearizer bench at the five corners (about 8 mi
 make mismatch             # twotone over 30 mismatch samples at seed 7, and the even-order pair alone
 make crossings            # each block's short benches at the crossings of scripts/crossings/corners.toml
 make gmid                 # the gm/ID tables in doc/gmid
+make wakeup-characterisation   # wake-up from EN at the five corners, and doc/plots/wakeup.png
+make datasheet-plots      # doc/plots/ from the values and model sweep of a finished make signoff
 ```
 
 The decks under `benches/` are plain ngspice decks. signoff replaces their
@@ -100,19 +106,20 @@ benches/function.sp` from the project's root with `PDK_ROOT` set and a
 multi-finger devices differently, and they carry about 47% more current.
 
 The project needs `signoff`, the sign-off command installed on the machine
-(`signoff help`), together with ngspice 45 and the sky130A PDK under
+(`signoff help`), together with ngspice 45, OpenVAF and the sky130A PDK under
 `$PDK_ROOT`. Only a run whose last line is SIGNOFF PASS is signed off; SIGNOFF
 OPEN means that everything that failed is on the list in `signoff/pending`.
-CI runs `.ci/run`, which installs numpy and pytest and calls `make test`.
+CI runs `.ci/run`, which installs numpy, pytest and matplotlib and calls `make test`.
 
 ## Layout of the repository
 
 | Path | Contents |
 |---|---|
 | `cells/` | the SPICE subcircuits |
+| `model/` | the Verilog-A model of the macro and its subcircuit |
 | `benches/` | ngspice testbenches and their post-processing scripts |
-| `measure/` | spectrum, intercept, settling and impedance measurements used by the benches |
-| `scripts/` | gm/ID sweeps (`gmid.py`), the kernel run (`kernels.py`), the core's layout (`prestage_core_layout.py`) and its picture (`layout_png.py`) |
-| `doc/` | design review, design notes, gm/ID tables, recorded attempts |
+| `measure/` | spectrum, intercept, settling and impedance measurements used by the benches, and the model fit |
+| `scripts/` | gm/ID sweeps (`gmid.py`), the kernel run (`kernels.py`), the core's layout (`prestage_core_layout.py`) and its picture (`layout_png.py`), the datasheet plots and the wake-up characterisation |
+| `doc/` | datasheet and its plots, design review, design notes, gm/ID tables, recorded attempts |
 | `signoff/` | the sign-off configuration, the locked limits and the open items |
 | `tests/` | pytest tests of the measurement code, test cases and planted faults |
