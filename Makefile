@@ -1,14 +1,19 @@
 CONFIG := signoff/mobkern.toml
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 PYTHON_DEPS := numpy==2.4.6 pytest==8.3.4
+# only the plots of the runs outside CI need matplotlib
+PLOT_DEPS := matplotlib==3.11.2
 PYTHON_EXE ?= python3
 
-.PHONY: test deps pytest pending signoff sim gmid gds layout layout-png crossings mismatch linearizer-corners clean
+.PHONY: test deps plot-deps pytest pending signoff sim gmid gds layout layout-png crossings mismatch linearizer-corners wakeup-characterisation clean
 
 test: layout pytest pending signoff
 
 deps:
 	python3 -m pip install --quiet --disable-pip-version-check $(PYTHON_DEPS)
+
+plot-deps:
+	python3 -m pip install --quiet --disable-pip-version-check $(PLOT_DEPS)
 
 pytest:
 	python3 -m pytest -q tests
@@ -58,6 +63,10 @@ mismatch: deps layout
 
 linearizer-corners: deps layout
 	signoff sim $(CONFIG) linearizer --corner $(CORNERS) --samples 0 --out build/linearizer
+
+wakeup-characterisation: deps plot-deps layout
+	python3 scripts/wakeup_characterisation.py --corners $(CORNERS) --out build/wakeup_characterisation
+	python3 scripts/wakeup_plot.py build/wakeup_characterisation doc/plots/wakeup.png
 
 clean:
 	rm -rf build
