@@ -22,6 +22,7 @@ from measure.records import MeasureError, read_record  # noqa: E402
 from measure.settling import kind_of, mean_over, moving_average, settling_time  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "mobkern.toml"
+LIMITS = ROOT / "signoff" / "mobkern.limits.toml"
 BENCH = ROOT / "benches" / "wakeup.sp"
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_hot", "ff_cold")
 CASES = ("lo_running", "lo_stopped", "short_powerdown")
@@ -57,6 +58,20 @@ def post_settings(text, source="signoff/mobkern.toml"):
         if not math.isfinite(value) or (name != "edge" and not value > 0):
             raise MeasureError(f"{source}: wakeup post line gives {name} {value!r}")
     return settings
+
+
+def corner_names(text, source="signoff/mobkern.limits.toml"):
+    names = [corner.get("name") for corner in tomllib.loads(text).get("corner", [])]
+    if not names or not all(isinstance(name, str) for name in names):
+        raise MeasureError(f"{source}: no named corners")
+    return names
+
+
+def edge_of(case, first):
+    """The EN edge that a case's wake-up is timed from."""
+    if case not in CASES:
+        raise MeasureError(f"unknown case {case}")
+    return RISE if case == "short_powerdown" else first
 
 
 def replace(text, old, new, count=1):
@@ -140,7 +155,7 @@ def settle_lines(record, edge, average, tail, relative, absolute):
             moment = None
 
         # an entry inside the stretch that sets the final value proves nothing
-        if moment is not None and moment > tail_start:
+        if moment is not None and moment >= tail_start:
             moment = None
         lines.append(Line(name, final, band, None if moment is None else moment - edge))
 
@@ -162,6 +177,33 @@ def worst_corner(rows, case):
     if not chosen:
         raise MeasureError(f"no results for case {case}")
     return max(chosen, key=lambda row: (row[3] is None, row[3] or 0.0))
+
+
+def read_settling(path):
+    """Rows of (corner, case, line, delay in s or None) from a settling.csv."""
+    rows = []
+    try:
+        with open(path, newline="") as stream:
+            reader = csv.DictReader(stream)
+            missing = {"corner", "case", "line", "time_ns"} - set(reader.fieldnames or ())
+            if missing:
+                raise MeasureError(f"{path}: lacks the columns {' '.join(sorted(missing))}")
+            for number, row in enumerate(reader, start=2):
+                text = row["time_ns"]
+                try:
+                    delay = None if text == "not settled" else float(text) * 1e-9
+                except (TypeError, ValueError):
+                    raise MeasureError(f"{path}: line {number} gives the time {text!r}") from None
+                if delay is not None and not (math.isfinite(delay) and delay >= 0):
+                    raise MeasureError(f"{path}: line {number} gives the time {text!r}")
+                if row["case"] not in CASES or not row["corner"] or not row["line"]:
+                    raise MeasureError(f"{path}: line {number} is not a corner, case and line")
+                rows.append((row["corner"], row["case"], row["line"], delay))
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot read ({error.strerror or error})") from None
+    if not rows:
+        raise MeasureError(f"{path}: no rows")
+    return rows
 
 
 def waveforms(record, edge, average, lines, path):
@@ -202,14 +244,24 @@ def delay_text(delay):
 
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("--corners", default=",".join(CORNERS))
+    parser.add_argument("--corners", nargs="+", default=[",".join(CORNERS)],
+                        help="corner names, separated by commas or spaces")
     parser.add_argument("--cases", default=",".join(CASES))
     parser.add_argument("--out", default=str(ROOT / "build" / "wakeup_characterisation"))
     parser.add_argument("--jobs", type=int, default=2, choices=(1, 2))
     parser.add_argument("--reuse", action="store_true", help="measure the records of an earlier run again")
     options = parser.parse_args()
-    corners = options.corners.split(",")
+    corners = [corner for entry in options.corners for corner in entry.split(",") if corner]
     cases = options.cases.split(",")
+    try:
+        known = corner_names(LIMITS.read_text())
+    except MeasureError as error:
+        sys.exit(f"wakeup_characterisation.py: {error}")
+    if not corners:
+        parser.error("no corners given")
+    for corner in corners:
+        if corner not in known:
+            parser.error(f"unknown corner {corner} (has {' '.join(known)})")
     for case in cases:
         if case not in CASES:
             parser.error(f"unknown case {case} (has {' '.join(CASES)})")
@@ -275,7 +327,7 @@ def main():
     for corner in corners:
         for case in cases:
             record_path, seconds = records[(corner, case)]
-            edge = RISE if case == "short_powerdown" else settings["edge"]
+            edge = edge_of(case, settings["edge"])
             try:
                 record = read_record(record_path)
                 lines = settle_lines(record, edge, settings["average"], settings["tail"],

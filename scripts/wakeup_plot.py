@@ -4,7 +4,6 @@
 Usage: wakeup_plot.py RESULTS PNG, where RESULTS is build/wakeup_characterisation.
 """
 
-import csv
 import sys
 from pathlib import Path
 
@@ -19,16 +18,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from measure.records import MeasureError  # noqa: E402
-from wakeup_characterisation import worst_corner  # noqa: E402
-
-
-def read_rows(path):
-    rows = []
-    with open(path, newline="") as stream:
-        for row in csv.DictReader(stream):
-            delay = None if row["time_ns"] == "not settled" else float(row["time_ns"]) * 1e-9
-            rows.append((row["corner"], row["case"], row["line"], delay))
-    return rows
+from wakeup_characterisation import read_settling, worst_corner  # noqa: E402
 
 
 def main():
@@ -36,7 +26,7 @@ def main():
         sys.exit(__doc__.strip())
     results, png = Path(sys.argv[1]), Path(sys.argv[2])
     try:
-        rows = read_rows(results / "settling.csv")
+        rows = read_settling(results / "settling.csv")
         corner, _, line, delay = worst_corner(rows, "lo_running")
     except (OSError, KeyError, ValueError, MeasureError) as error:
         sys.exit(f"wakeup_plot.py: {results}: {error}")
