@@ -35,6 +35,7 @@ FALL = 520e-9
 POWERDOWN = 200e-9
 RISE = FALL + POWERDOWN
 STOP = 1.9e-6
+STOPS = {"lo_running": 1.2e-6, "lo_stopped": 1.2e-6, "short_powerdown": STOP}
 
 # the averaged waveforms are kept on this grid for the plot
 GRID = 0.5e-9
@@ -126,6 +127,12 @@ class Line:
     final: float
     band: float
     delay: float | None
+
+
+def check_complete(record, stop):
+    """A transient that failed part way leaves a record that ends before the deck's stop time."""
+    if not math.isclose(record.time[-1], stop, rel_tol=1e-6):
+        raise MeasureError(f"{record.source}: ends at {record.time[-1]:.6g} s, the deck stops at {stop:.6g} s")
 
 
 def settle_lines(record, edge, average, tail, relative, absolute):
@@ -224,9 +231,9 @@ def simulate(config, case, corner, folder, log):
     with open(log, "w") as stream:
         done = subprocess.run(command, cwd=ROOT, stdout=stream, stderr=subprocess.STDOUT, text=True)
     record = folder / "spec" / BENCHES[case] / corner / "wakeup.txt"
-    if done.returncode != 0 or not record.exists():
+    if not record.exists():
         raise MeasureError(f"{' '.join(command)} failed (exit {done.returncode}), see {log}")
-    return record, clock.monotonic() - started
+    return record, clock.monotonic() - started, done.returncode
 
 
 def commit():
@@ -302,19 +309,27 @@ def main():
         target = folder / "sim" / f"{corner}_{case}"
         record = target / "spec" / BENCHES[case] / corner / "wakeup.txt"
         if options.reuse and record.exists():
-            return run, record, 0.0
-        record, seconds = simulate(config, case, corner, target, folder / "logs" / f"{corner}_{case}.log")
-        print(f"{corner} {case}: simulated in {seconds:.0f} s", flush=True)
-        return run, record, seconds
+            return run, record, 0.0, None
+        log = folder / "logs" / f"{corner}_{case}.log"
+        record, seconds, code = simulate(config, case, corner, target, log)
+
+        # signoff sim also exits 1 where the bench misses a row that is set at other corners only
+        # (enabled_power), so its record is still measured once it is found complete
+        note = "" if code == 0 else f", signoff sim exited {code} (see {log.relative_to(ROOT)})"
+        print(f"{corner} {case}: simulated in {seconds:.0f} s{note}", flush=True)
+        return run, record, seconds, code
 
     with ThreadPoolExecutor(max_workers=options.jobs) as pool:
         futures = [pool.submit(one, run) for run in runs]
         failures = []
         records = {}
+        exits = []
         for future in futures:
             try:
-                run, record, seconds = future.result()
+                run, record, seconds, code = future.result()
                 records[run] = (record, seconds)
+                if code:
+                    exits.append(f"{run[0]} {run[1]} ({code})")
             except MeasureError as error:
                 failures.append(str(error))
     elapsed = clock.monotonic() - started
@@ -330,6 +345,7 @@ def main():
             edge = edge_of(case, settings["edge"])
             try:
                 record = read_record(record_path)
+                check_complete(record, STOPS[case])
                 lines = settle_lines(record, edge, settings["average"], settings["tail"],
                                      settings["relative"], settings["absolute"])
                 waveforms(record, edge, settings["average"], lines, folder / "waveforms" / f"{corner}_{case}.csv")
@@ -358,6 +374,7 @@ def main():
         f"edge: {settings['edge']:g} s, second edge of short_powerdown: {RISE:g} s\n"
         f"bands: {settings['relative']:g} of final for currents, {settings['absolute']:g} V for voltages\n"
         f"simulations: {elapsed:.0f} s\n"
+        f"signoff sim exited non-zero: {', '.join(exits) or 'none'}\n"
     )
 
     print(f"{'corner':<8} {'case':<16} {'slowest line':<22} {'ns':>12} {'IF common ns':>13}")

@@ -18,7 +18,24 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "scripts"))
 
 from measure.records import MeasureError  # noqa: E402
-from wakeup_characterisation import read_settling, worst_corner  # noqa: E402
+from wakeup_characterisation import CASES, read_settling, worst_corner  # noqa: E402
+
+TITLES = {"lo_running": "LO running", "lo_stopped": "LO stopped", "short_powerdown": "after 200 ns power-down"}
+STAGES = {"i_main_less_injector": "tab:blue", "i_even_pair": "tab:green", "v_follower_cc": "tab:purple",
+          "i_tail": "tab:orange", "i_source": "tab:brown", "v_if_common": "black"}
+
+
+def read_bands(path):
+    """Final value and band of every line, by corner and case, from settling.csv."""
+    text = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    return {(row["corner"], row["case"], row["line"]): (float(row["final"]), float(row["band"])) for row in text}
+
+
+def read_run(path):
+    run = dict(entry.split(": ", 1) for entry in Path(path).read_text().splitlines() if ": " in entry)
+    if "commit" not in run:
+        raise MeasureError(f"{path}: names no commit")
+    return run
 
 
 def main():
@@ -27,46 +44,63 @@ def main():
     results, png = Path(sys.argv[1]), Path(sys.argv[2])
     try:
         rows = read_settling(results / "settling.csv")
-        corner, _, line, delay = worst_corner(rows, "lo_running")
+        bands = read_bands(results / "settling.csv")
+        run = read_run(results / "run.txt")
+        cases = [case for case in CASES if any(row[1] == case for row in rows)]
+        worst = {case: worst_corner(rows, case) for case in cases}
+        waves = {case: np.genfromtxt(results / "waveforms" / f"{worst[case][0]}_{case}.csv", delimiter=",",
+                                     names=True) for case in cases}
     except (OSError, KeyError, ValueError, MeasureError) as error:
         sys.exit(f"wakeup_plot.py: {results}: {error}")
-    run = dict(entry.split(": ", 1) for entry in (results / "run.txt").read_text().splitlines())
-    waves = np.genfromtxt(results / "waveforms" / "tt_lo_running.csv", delimiter=",", names=True)
 
-    # curves
-    figure, axes = plt.subplots(figsize=(8, 5), dpi=100)
-    time = waves["time_ns"]
-    names = [name for name in waves.dtype.names if name != "time_ns"]
-    lines = [name for name in names if name.endswith("_line")]
-    stages = [name for name in names if name not in lines]
-    shades = plt.get_cmap("Reds")(np.linspace(0.35, 0.95, len(lines)))
-    palette = ("tab:gray", "tab:olive", "tab:cyan", "tab:blue", "tab:green", "tab:purple")
-    for name, shade in zip(lines, shades):
-        axes.plot(time, waves[name], color=shade, linewidth=0.8, label=name)
-    for index, name in enumerate(stages):
-        colour = "black" if name == "v_if_common" else palette[index % len(palette)]
-        axes.plot(time, waves[name], color=colour, linewidth=1.8, linestyle="--" if index % 2 else "-", label=name)
+    figure, panels = plt.subplots(1, len(cases), figsize=(3.6 * len(cases) + 1.6, 3.6), dpi=100,
+                                  sharey=True, squeeze=False)
+    for axes, case in zip(panels[0], cases):
+        corner, _, slowest, delay = worst[case]
+        wave = waves[case]
+        time = wave["time_ns"]
 
-    # worst corner
-    axes.axhspan(0.98, 1.02, color="0.85", zorder=0, label="2% band")
-    if delay is None:
-        axes.set_title(f"{corner} does not settle ({line})", fontsize=9, loc="right")
-    else:
-        axes.axvline(delay * 1e9, color="black", linestyle="--", linewidth=1)
-        axes.annotate(f"slowest corner {corner}: {line}, {delay * 1e9:.0f} ns", (delay * 1e9, 0.05),
-                      xytext=(5, 0), textcoords="offset points", fontsize=8)
-    limit = max(400.0, 1.5 * (delay or 0.0) * 1e9)
-    axes.set_xlim(time[0], limit)
-    axes.set_ylim(-0.2, 2.0)
-    axes.set_xlabel("time from EN rising (ns)")
-    axes.set_ylabel("value / settled value")
-    axes.set_title(f"wake-up at tt, LO running, extracted pre-stage core, commit {run['commit']}",
-                   fontsize=9, loc="left")
-    axes.grid(True, linewidth=0.3)
-    axes.legend(fontsize=7, loc="center left", bbox_to_anchor=(1.01, 0.5), frameon=False)
-    figure.tight_layout()
+        # distance from the final value in bands, so that every line settles at 1
+        for name in wave.dtype.names[1:]:
+            final, band = bands[(corner, case, name)]
+            distance = np.abs(wave[name] - 1) * abs(final) / band
+            if name in STAGES:
+                axes.plot(time, distance, color=STAGES[name], linewidth=1.2, label=name)
+            else:
+                axes.plot(time, distance, color="tab:red", linewidth=0.6, alpha=0.6,
+                          label="bias lines" if name.endswith("_line") else name)
+
+        axes.axhline(1, color="0.4", linewidth=0.8)
+        if delay is None:
+            axes.text(0.97, 0.95, f"{slowest} does not settle", transform=axes.transAxes, ha="right",
+                      va="top", fontsize=7)
+            limit = time[-1]
+        else:
+            axes.axvline(delay * 1e9, color="black", linestyle="--", linewidth=0.8)
+            axes.text(delay * 1e9, 200, f" {slowest}\n {delay * 1e9:.0f} ns", fontsize=7, va="top")
+            limit = max(300.0, 1.4 * delay * 1e9)
+        axes.set_xlim(time[0], limit)
+        axes.set_yscale("log")
+        axes.set_ylim(0.03, 300)
+        axes.set_title(f"{TITLES[case]}, slowest corner {corner}", fontsize=8)
+        axes.set_xlabel("time from EN rising (ns)", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, linewidth=0.3)
+    panels[0][0].set_ylabel("|value - final| / band", fontsize=8)
+
+    # one legend entry per line kind
+    handles, labels = panels[0][0].get_legend_handles_labels()
+    unique = dict(zip(labels, handles))
+    figure.legend(unique.values(), unique.keys(), fontsize=7, loc="center right", frameon=False)
+    figure.suptitle(f"Wake-up from EN, schematic with the extracted pre-stage core, commit {run['commit']}",
+                    fontsize=9)
+    figure.tight_layout(rect=(0, 0, 1 - 1.5 / figure.get_figwidth(), 1))
+
     png.parent.mkdir(parents=True, exist_ok=True)
-    figure.savefig(png, dpi=100)
+    source = f"{run.get('command', 'make wakeup-characterisation')} at commit {run['commit']}"
+    figure.savefig(png, dpi=100, metadata={"Software": "scripts/wakeup_plot.py",
+                                           "Source": source,
+                                           "Comment": "generated by scripts/wakeup_plot.py, do not edit"})
     print(f"wrote {png}")
 
 

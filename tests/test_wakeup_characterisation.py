@@ -85,6 +85,14 @@ def test_short_powerdown_is_timed_from_the_second_rise(time):
     assert line.delay == pytest.approx(25e-9 * math.log(50), rel=0.02)
 
 
+def test_cut_records_fail(time):
+    rising = 50e-6 * (1 - np.exp(-after(time) / 30e-9))
+    characterisation.check_complete(record(time, {"i_line": rising}), STOP)
+    keep = time <= 1.1e-6
+    with pytest.raises(MeasureError, match="the deck stops at 1.5e-06 s"):
+        characterisation.check_complete(record(time[keep], {"i_line": rising[keep]}), STOP)
+
+
 def test_garbled_records_fail(time):
     rising = 50e-6 * (1 - np.exp(-after(time) / 30e-9))
     with pytest.raises(MeasureError, match="too short"):
@@ -157,6 +165,8 @@ def test_decks_from_the_wakeup_bench():
     assert "ven sen 0 pwl(0 0 20n 0 21n {vdd} 520n {vdd} 521n 0 720n 0 721n {vdd})\n" in short
     assert "tran 5p 1900n 0 5p\n" in short and short.count("from=1800n to=1900n") == 2
     assert "pulse(-0.4 0.4" in short
+    assert "tran 5p 1.2u 0 5p\n" in stopped and characterisation.STOPS["lo_stopped"] == pytest.approx(1.2e-6)
+    assert characterisation.STOPS["short_powerdown"] == pytest.approx(1.9e-6)
     for text in made.values():
         assert "wrdata wakeup.txt" in text and text.splitlines()[0].startswith("mobkern wake-up")
 
