@@ -302,6 +302,7 @@ def main():
     # simulations, the longest first, at most two at once
     runs = sorted(((corner, case) for corner in corners for case in cases),
                   key=lambda run: run[1] != "short_powerdown")
+    revision = commit()
     started = clock.monotonic()
 
     def one(run):
@@ -369,7 +370,7 @@ def main():
             writer.writerow([corner, case, name, delay_text(delay), delay_text(common), f"{seconds:.0f}"])
     (folder / "run.txt").write_text(
         f"command: {' '.join(['python3', 'scripts/wakeup_characterisation.py', *sys.argv[1:]])}\n"
-        f"commit: {commit()}\n"
+        f"commit: {revision}\n"
         f"core: build/extracted/prestage_core_merged.spice\n"
         f"edge: {settings['edge']:g} s, second edge of short_powerdown: {RISE:g} s\n"
         f"bands: {settings['relative']:g} of final for currents, {settings['absolute']:g} V for voltages\n"
