@@ -992,6 +992,148 @@ on the open list in ``signoff/pending``. These crossing runs were made on
 0012b7f, before the LOBIAS clamp, which acts only at 1.98 V and so leaves
 every crossing here unchanged.
 
+Wake-up characterisation
+------------------------
+
+The wakeup row times a cold start from EN with the LO running. The
+characterisation repeats it with the LO stopped (both LO sources at 0 V
+behind their 50 ohm) and after a short power-down, in which EN falls 500 ns
+after its first rise, stays low for 200 ns and rises again at 720 ns, so
+that each Cc starts from the charge it took in power-down. Every line of the
+wakeup bench is timed from the EN edge to its last entry into its band. The
+bands, the averaging over two LO periods and the final value over the last
+100 ns are read from the wakeup bench's post line in
+``signoff/mobkern.toml``, which gives 2% of the final value for a current
+and 10 mV for a voltage. The lines are the seven bias lines, the main pair
+less its injector, the even-order pair, the voltage across Cc, the gm pair
+tail, the IF current source and the IF common mode.
+
+The figures come from ``make wakeup-characterisation CORNERS="tt ss_cold
+ss_hot ff_hot ff_cold"`` on commit 08bab58, which simulates the schematic
+with the extracted pre-stage core (``build/extracted/prestage_core_merged.spice``).
+Its 15 runs took 1340 s, two ngspice processes at a time on one thread each,
+and the whole target 1423 s. Every line of every run is listed in
+``build/wakeup_characterisation/settling.csv``. ``doc/plots/wakeup.png``,
+drawn from the same results by ``scripts/wakeup_plot.py``, shows each line's
+distance from its final value in bands at the slowest corner of each case.
+Times are in ns.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Case
+     - Slowest line
+     - Time
+     - Slowest bias line
+     - IF common mode
+   * - tt
+     - LO running
+     - v_follower_cc
+     - 182.2
+     - i_gate_line, 83.4
+     - 139.8
+   * - tt
+     - LO stopped
+     - v_follower_cc
+     - 182.3
+     - i_gate_line, 83.4
+     - 139.9
+   * - tt
+     - after power-down
+     - v_follower_cc
+     - 172.4
+     - i_gate_line, 79.8
+     - 130.4
+   * - ss_cold
+     - LO running
+     - v_follower_cc
+     - 227.4
+     - i_gate_line, 104.8
+     - 173.3
+   * - ss_cold
+     - LO stopped
+     - v_follower_cc
+     - 227.5
+     - i_gate_line, 104.8
+     - 173.5
+   * - ss_cold
+     - after power-down
+     - v_follower_cc
+     - 216.6
+     - i_gate_line, 97.5
+     - 162.5
+   * - ss_hot
+     - LO running
+     - v_follower_cc
+     - 174.8
+     - i_bleeder_line, 86.4
+     - 144.8
+   * - ss_hot
+     - LO stopped
+     - v_follower_cc
+     - 174.8
+     - i_bleeder_line, 86.4
+     - 144.7
+   * - ss_hot
+     - after power-down
+     - v_follower_cc
+     - 167.9
+     - i_bleeder_line, 86.5
+     - 137.0
+   * - ff_hot
+     - LO running
+     - v_follower_cc
+     - 217.4
+     - i_gate_line, 85.9
+     - 152.7
+   * - ff_hot
+     - LO stopped
+     - v_follower_cc
+     - 217.4
+     - i_gate_line, 85.9
+     - 152.7
+   * - ff_hot
+     - after power-down
+     - v_follower_cc
+     - 205.3
+     - i_gate_line, 82.6
+     - 141.3
+   * - ff_cold
+     - LO running
+     - v_follower_cc
+     - 126.4
+     - i_gate_line, 65.1
+     - 102.9
+   * - ff_cold
+     - LO stopped
+     - v_follower_cc
+     - 126.5
+     - i_gate_line, 65.1
+     - 102.9
+   * - ff_cold
+     - after power-down
+     - v_follower_cc
+     - 119.5
+     - i_gate_line, 64.1
+     - 97.1
+
+Every case ran at the five corners, and every line settled within its
+record. The voltage across Cc settles last in every case and the IF common
+mode second. The slowest wake-up is 227.5 ns, at ss_cold with the LO
+stopped, against the 1 us of the wakeup row. The bias lines settle within
+105 ns, the gate line last among them except at ss_hot, where the bleeder
+line is. Stopping the LO moves no time by more than 0.5 ns. After the 200 ns
+power-down the voltage across Cc and the IF common mode settle 6 to 12 ns
+sooner than from a cold start and no line is more than 1.4 ns later, so the
+charge left on Cc does not lengthen the wake-up.
+
+signoff sim exits 1 for the LO-running runs at ss_hot, ff_hot and ff_cold,
+because it judges enabled_power at every corner and the bench reads 20.13,
+20.21 and 23.06 mW there. The row is set at tt alone. The script measures
+those records as well, once it has checked that each one reaches the deck's
+stop time.
+
 Design failures
 ---------------
 
