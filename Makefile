@@ -5,7 +5,7 @@ PYTHON_EXE ?= python3
 VALUES ?= build/signoff/mobkern/spec/values.csv
 SWEEP ?= build/signoff/mobkern/spec/model/tt
 
-.PHONY: test deps pytest pending signoff sim model gmid gds layout layout-png datasheet-plots crossings mismatch linearizer-corners clean
+.PHONY: test deps pytest pending signoff sim model gmid gds layout layout-png datasheet-plots crossings mismatch linearizer-corners wakeup-characterisation clean
 
 test: layout model pytest pending signoff
 
@@ -71,6 +71,10 @@ model: build/model/mobkern.osdi
 build/model/mobkern.osdi: model/mobkern.va
 	mkdir -p build/model
 	openvaf model/mobkern.va -o $@
+
+wakeup-characterisation: deps layout
+	python3 scripts/wakeup_characterisation.py --corners $(CORNERS) --out build/wakeup_characterisation
+	python3 scripts/wakeup_plot.py build/wakeup_characterisation doc/plots/wakeup.png
 
 clean:
 	rm -rf build

@@ -1,0 +1,116 @@
+#!/usr/bin/env python3
+"""Generates doc/plots/wakeup.png from the results of make wakeup-characterisation.
+
+Usage: wakeup_plot.py RESULTS PNG, where RESULTS is build/wakeup_characterisation.
+"""
+
+import io
+import sys
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt  # noqa: E402
+import numpy as np  # noqa: E402
+from PIL import Image  # noqa: E402
+from PIL.PngImagePlugin import PngInfo  # noqa: E402
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+sys.path.insert(0, str(ROOT / "scripts"))
+
+from measure.records import MeasureError  # noqa: E402
+from wakeup_characterisation import CASES, read_settling, worst_corner  # noqa: E402
+
+TITLES = {"lo_running": "LO running", "lo_stopped": "LO stopped", "short_powerdown": "after 200 ns power-down"}
+STAGES = {"i_main_less_injector": "tab:blue", "i_even_pair": "tab:green", "v_follower_cc": "tab:purple",
+          "i_tail": "tab:orange", "i_source": "tab:brown", "v_if_common": "black"}
+
+
+def read_bands(path):
+    """Final value and band of every line, by corner and case, from settling.csv."""
+    text = np.genfromtxt(path, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    return {(row["corner"], row["case"], row["line"]): (float(row["final"]), float(row["band"])) for row in text}
+
+
+def read_run(path):
+    run = dict(entry.split(": ", 1) for entry in Path(path).read_text().splitlines() if ": " in entry)
+    if "commit" not in run:
+        raise MeasureError(f"{path}: names no commit")
+    return run
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit(__doc__.strip())
+    results, png = Path(sys.argv[1]), Path(sys.argv[2])
+    try:
+        rows = read_settling(results / "settling.csv")
+        bands = read_bands(results / "settling.csv")
+        run = read_run(results / "run.txt")
+        cases = [case for case in CASES if any(row[1] == case for row in rows)]
+        worst = {case: worst_corner(rows, case) for case in cases}
+        waves = {case: np.genfromtxt(results / "waveforms" / f"{worst[case][0]}_{case}.csv", delimiter=",",
+                                     names=True) for case in cases}
+    except (OSError, KeyError, ValueError, MeasureError) as error:
+        sys.exit(f"wakeup_plot.py: {results}: {error}")
+
+    figure, panels = plt.subplots(1, len(cases), figsize=(3.6 * len(cases) + 1.6, 3.6), dpi=100,
+                                  sharey=True, squeeze=False)
+    for axes, case in zip(panels[0], cases):
+        corner, _, slowest, delay = worst[case]
+        wave = waves[case]
+        time = wave["time_ns"]
+
+        # distance from the final value in bands, so that every line settles at 1
+        for name in wave.dtype.names[1:]:
+            final, band = bands[(corner, case, name)]
+            distance = np.abs(wave[name] - 1) * abs(final) / band
+            if name in STAGES:
+                axes.plot(time, distance, color=STAGES[name], linewidth=1.2, label=name)
+            else:
+                axes.plot(time, distance, color="tab:red", linewidth=0.6, alpha=0.6,
+                          label="bias lines" if name.endswith("_line") else name)
+
+        axes.axhline(1, color="0.4", linewidth=0.8)
+        if delay is None:
+            axes.text(0.97, 0.95, f"{slowest} does not settle", transform=axes.transAxes, ha="right",
+                      va="top", fontsize=7)
+            limit = time[-1]
+        else:
+            axes.axvline(delay * 1e9, color="black", linestyle="--", linewidth=0.8)
+            axes.text(delay * 1e9, 200, f" {slowest}\n {delay * 1e9:.0f} ns", fontsize=7, va="top")
+            limit = max(300.0, 1.4 * delay * 1e9)
+        axes.set_xlim(time[0], limit)
+        axes.set_yscale("log")
+        axes.set_ylim(0.03, 300)
+        axes.set_title(f"{TITLES[case]}, slowest corner {corner}", fontsize=8)
+        axes.set_xlabel("time from EN rising (ns)", fontsize=8)
+        axes.tick_params(labelsize=7)
+        axes.grid(True, linewidth=0.3)
+    panels[0][0].set_ylabel("|value - final| / band", fontsize=8)
+
+    # one legend entry per line kind
+    handles, labels = panels[0][0].get_legend_handles_labels()
+    unique = dict(zip(labels, handles))
+    figure.legend(unique.values(), unique.keys(), fontsize=7, loc="center right", frameon=False)
+    figure.suptitle(f"Wake-up from EN, schematic with the extracted pre-stage core, commit {run['commit']}",
+                    fontsize=9)
+    figure.tight_layout(rect=(0, 0, 1 - 1.5 / figure.get_figwidth(), 1))
+
+    # a 128-colour palette keeps the committed picture small
+    canvas = io.BytesIO()
+    figure.savefig(canvas, format="png", dpi=100)
+    picture = Image.open(canvas).convert("RGB").quantize(colors=128)
+    notes = PngInfo()
+    notes.add_text("Software", "scripts/wakeup_plot.py")
+    notes.add_text("Source", f"{run.get('command', 'make wakeup-characterisation')} at commit {run['commit']}")
+    notes.add_text("Comment", "generated by scripts/wakeup_plot.py from build/wakeup_characterisation, do not edit")
+    png.parent.mkdir(parents=True, exist_ok=True)
+    picture.save(png, optimize=True, pnginfo=notes)
+    print(f"wrote {png}")
+
+
+if __name__ == "__main__":
+    main()
