@@ -16,9 +16,10 @@ At tt the macro converts 10.26 dB and reaches an IIP3 of +7.62 dBm, of which
 the linearizer gives 6.04 dB, for 19.05 mW at 1.8 V (run A under Electrical
 characteristics). It is not signed off. Its sign-off run ends SIGNOFF OPEN,
 because the conversion gain falls to 5.30 dB at ss_hot against the
-specification's 10 dB and because the Verilog-A model and its rows are not
-built. Only the pre-stage core is drawn. Every miss is listed under Limits not
-met.
+specification's 10 dB, and because the Verilog-A model, which matches the
+transistors' gain within 0.05 dB at every corner and their IIP3 within
+0.26 dB at tt, shows no IM3 notch in its level sweep. Only the pre-stage core
+is drawn. Every miss is listed under Limits not met.
 
 Design
 ------
@@ -282,6 +283,16 @@ step lies within 2.5 to 3.5 dB/dB. The runs are these:
      - ``make crossings`` (design notes, Corner crossings)
      - 0012b7f
      - pre-stage core extracted, headroom step schematic
+   * - G
+     - The model bench of run A (bench ``model``), at the five corners
+     - @RUNCOMMIT@
+     - model fitted to the pre-stage core extracted and the other blocks
+       schematic, against those transistors
+   * - H
+     - ``make wakeup-characterisation CORNERS="tt ss_cold ss_hot ff_hot
+       ff_cold"`` (design notes, Wake-up characterisation)
+     - 08bab58
+     - pre-stage core extracted, other blocks schematic
 
 The circuits of 2ae36f9 and efa269a are the same. That of 0012b7f differs in
 the LOBIAS network alone, a divider without the clamp that 2ae36f9 added. Its
@@ -466,14 +477,10 @@ are printed and gate nothing.
      - at least 0.1 V
      - 0.061 V
      - F, schematic
-   * - model_cg, model_iip3, model_notch (binding)
-     - 1 dB, 2 dB and 10 dB
-     - not built
-     - A
-   * - iip3_model_stretch (stretch)
-     - at least +5 dBm, model
-     - not built
-     - A
+   * - model_notch at tt (binding)
+     - at least 10 dB
+     - no notch (0 dB)
+     - G, model
    * - nf_dsb_estimate (stretch)
      - at most 15 dB
      - 28.7 dB
@@ -847,7 +854,59 @@ follower coupling capacitors. The start-up testbench ramps the supply of the
 bias cell in 10 ns and in 10 us and compares each reference current with that
 of a copy started at its operating point.
 
-.. wake-up characterisation follows
+Wake-up was also characterised outside CI by ``make wakeup-characterisation``
+(run H, commit 08bab58, schematic with the extracted pre-stage core) at the
+five corners, with the LO running, with the LO stopped, and after a 200 ns
+power-down, where EN falls 500 ns after its first rise and the coupling
+capacitors start from the charge that they kept. Every bias line, the
+voltage across Cc, the gm pair tail, the IF current source and the IF common
+mode are timed from the EN edge into the bands of the wakeup row. The table
+gives the slowest of them, which is the voltage across Cc in every case.
+
+.. list-table:: Wake-up time from EN (run H)
+   :header-rows: 1
+
+   * - Corner
+     - LO running
+     - LO stopped
+     - After 200 ns power-down
+     - IF common mode, LO running
+   * - tt
+     - 182.2 ns
+     - 182.3 ns
+     - 172.4 ns
+     - 139.8 ns
+   * - ss_cold
+     - 227.4 ns
+     - 227.5 ns
+     - 216.6 ns
+     - 173.3 ns
+   * - ss_hot
+     - 174.8 ns
+     - 174.8 ns
+     - 167.9 ns
+     - 144.8 ns
+   * - ff_hot
+     - 217.4 ns
+     - 217.4 ns
+     - 205.3 ns
+     - 152.7 ns
+   * - ff_cold
+     - 126.4 ns
+     - 126.5 ns
+     - 119.5 ns
+     - 102.9 ns
+
+The LO changes no time by more than 0.5 ns. After a short power-down Cc and
+the IF common mode settle 6 to 12 ns sooner than from a cold start, so a
+system may cycle EN without waiting longer than after power-up. The bias
+lines settle within 105 ns at every corner (the design notes list each line).
+
+.. figure:: plots/wakeup.png
+
+   Distance of each line from its final value, in units of its band, after
+   EN rises at the slowest corner of each case. Run H, drawn by
+   ``scripts/wakeup_plot.py``.
 
 Application notes
 -----------------

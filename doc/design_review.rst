@@ -228,10 +228,12 @@ the schematic of the design as it stands.
      - Cd is an 8 fF trim, so four times Cd moves the tank by a few percent
        and the planned detuned-tank fault no longer detunes.
      - minor
-     - A fault whose slip moves the resonance by more than the tank's
-       bandwidth, which must fail model_notch. It comes with the model, and
-       neither is built yet.
-     - Nothing yet. The fault and the model are listed in signoff/pending.
+     - The fault detuned_tank enters Ld as 29 nH for 2.9 nH, which moves
+       the tank from 5.56 to 1.67 GHz, over three bandwidths of 1.08 GHz, and must fail
+       model_notch.
+     - The faults check of the sign-off run. model_notch fails on the built
+       circuit as well, so the fault cannot be told apart yet and stands in
+       signoff/pending.
    * - L7
      - The start-up fault's patched line kept the comment "tens of uA into
        the pmos diode", which is false once its gate is tied to VSS.
@@ -295,11 +297,11 @@ the schematic of the design as it stands.
        apart at the linearizer's -33 dBm. The planned small overshoot at tt
        was not reached, and every corner undershoots (C/I near 0.56 at
        ff_hot and 0.65 at ss_hot in kernel runs of the step before the
-       last, with 1.9 kohm across the drains). Whether the model's sweep
-       shows a notch is open with the model.
+       last, with 1.9 kohm across the drains). The model fitted at tt shows
+       no notch in its sweep from -40 to +5 dBm.
      - The step slopes of twotone and linearizer, the linearizer table at
        every corner and the 30-sample mismatch table in the design notes
-       (run outside CI). model_notch, not built yet.
+       (run outside CI). model_notch, missed (doc/attempts/model_notch.rst).
    * - M5
      - Five of the headroom row's eight devices sit inside prestage_core,
        whose extraction renumbers them, and VDSAT cannot be read from port
