@@ -796,8 +796,9 @@ first step, ``signoff sim scripts/crossings/mobkern.toml function ifband
 startup powerdown wakeup --corner
 ss_cold_low,ff_low_hot,tt_high,tt_low,sf,fs --samples 0 --out
 build/crossings/mobkern``, simulates the extraction, and its log is
-``build/outside/crossings.log``. It misses function and enabled_power, so
-make stops there. The headroom step, ``signoff sim
+``build/outside/crossings.log``. It misses function and enabled_power,
+and at the time of the run the target stopped there (it now runs every step
+and fails at the end). The headroom step, ``signoff sim
 scripts/crossings/mobkern_schematic.toml headroom --corner
 ss_cold_low,ff_low_hot,tt_high,tt_low,sf,fs --out
 build/crossings/schematic``, and the core step, ``signoff sim
