@@ -82,7 +82,8 @@ def kind_of(name):
     raise MeasureError(f"column {name} is neither a current (i...) nor a voltage (v...)")
 
 
-def wakeup(record, edge, average, tail, relative, absolute):
+def tail_start(record, edge, average, tail, relative, absolute):
+    """Start of the stretch that sets each final value, once the settings and the record are checked."""
     time = record.time
     for label, value in (("average", average), ("tail", tail), ("relative", relative), ("absolute", absolute)):
         if not (math.isfinite(value) and value > 0):
@@ -90,14 +91,20 @@ def wakeup(record, edge, average, tail, relative, absolute):
     if not math.isfinite(edge):
         raise MeasureError(f"edge {edge!r} must be finite")
 
-    tail_start = time[-1] - tail
-    if tail_start <= edge or tail_start < time[0]:
+    start = time[-1] - tail
+    if start <= edge or start < time[0]:
         raise MeasureError(
             f"{record.source}: record ends at {time[-1]:.6g} s, too short for a tail of "
             f"{tail:.6g} s after the edge at {edge:.6g} s"
         )
     if edge - average / 2 < time[0]:
         raise MeasureError(f"{record.source}: edge at {edge:.6g} s lies before the averaged record starts")
+    return start
+
+
+def wakeup(record, edge, average, tail, relative, absolute):
+    time = record.time
+    tail_begins = tail_start(record, edge, average, tail, relative, absolute)
 
     # final value, band and entry of each column
     settled = []
@@ -105,7 +112,7 @@ def wakeup(record, edge, average, tail, relative, absolute):
     for name in record.names:
         kind = kind_of(name)
         values = record.column(name)
-        final = mean_over(time, values, tail_start, time[-1])
+        final = mean_over(time, values, tail_begins, time[-1])
         band = relative * abs(final) if kind == "current" else absolute
         centres, smooth = moving_average(time, values, average)
         try:

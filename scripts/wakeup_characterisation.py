@@ -19,6 +19,7 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.records import MeasureError, read_record  # noqa: E402
+from measure import settling  # noqa: E402
 from measure.settling import kind_of, mean_over, moving_average, settling_time  # noqa: E402
 
 CONFIG = ROOT / "signoff" / "mobkern.toml"
@@ -138,22 +139,12 @@ def check_complete(record, stop):
 def settle_lines(record, edge, average, tail, relative, absolute):
     """Delay from the edge to each column's entry into its band, None where the record ends first."""
     time = record.time
-    for label, value in (("average", average), ("tail", tail), ("relative", relative), ("absolute", absolute)):
-        if not (math.isfinite(value) and value > 0):
-            raise MeasureError(f"{label} {value!r} must be positive")
-    if not math.isfinite(edge):
-        raise MeasureError(f"edge {edge!r} must be finite")
-    tail_start = time[-1] - tail
-    if tail_start <= edge:
-        raise MeasureError(f"{record.source}: record ends at {time[-1]:.6g} s, too short for a tail of "
-                           f"{tail:.6g} s after the edge at {edge:.6g} s")
-    if edge - average / 2 < time[0]:
-        raise MeasureError(f"{record.source}: edge at {edge:.6g} s lies before the averaged record starts")
+    tail_begins = settling.tail_start(record, edge, average, tail, relative, absolute)
 
     lines = []
     for name in record.names:
         values = record.column(name)
-        final = mean_over(time, values, tail_start, time[-1])
+        final = mean_over(time, values, tail_begins, time[-1])
         band = relative * abs(final) if kind_of(name) == "current" else absolute
         centres, smooth = moving_average(time, values, average)
         try:
@@ -162,7 +153,7 @@ def settle_lines(record, edge, average, tail, relative, absolute):
             moment = None
 
         # an entry inside the stretch that sets the final value proves nothing
-        if moment is not None and moment >= tail_start:
+        if moment is not None and moment >= tail_begins:
             moment = None
         lines.append(Line(name, final, band, None if moment is None else moment - edge))
 
