@@ -322,15 +322,20 @@ def body(arguments):
     header = Path(header_path).read_text()
     load = f"pre_osdi {OSDI}"
 
-    # transistors
+    # tank and IF load first, because a tank far from its place stops the fit in seconds
     transistors = transistor_netlist(folder, netlist)
     circuit = f"{header}\n.include {transistors}"
+    impedances = run_all(folder, {
+        "transistor_tank": fill(IMPEDANCE, header=circuit, tank=1, **{"if": 0}, low="3.5g", high="6.5g",
+                                node="v(xdut.xpre.x)", out="@OUT@"),
+        "transistor_load": fill(IMPEDANCE, header=circuit, tank=0, **{"if": 1}, low="10meg", high="310meg",
+                                node="v(ifp)-v(ifn)", out="@OUT@")}, options.jobs)
+    resonance, quality, _ = model_fit.resonator(*impedance_samples(impedances["transistor_tank"]))
+    resistance, capacitance = model_fit.shunt(*impedance_samples(impedances["transistor_load"]), "IF load")
+
+    # transient runs of the transistors
     decks = mixer_decks("transistor", circuit, "", options.level)
     decks.update(gilbert_decks("transistor", circuit, "", TRANSISTOR_STACK, TAIL))
-    decks["transistor_tank"] = fill(IMPEDANCE, header=circuit, tank=1, **{"if": 0}, low="3.5g", high="6.5g",
-                                    node="v(xdut.xpre.x)", out="@OUT@")
-    decks["transistor_load"] = fill(IMPEDANCE, header=circuit, tank=0, **{"if": 1}, low="10meg", high="310meg",
-                                    node="v(ifp)-v(ifn)", out="@OUT@")
     decks["transistor_mixer_large"] = fill(MIXER, header=circuit, pin=options.sweep[1], second=0, lo=LO,
                                            linen="{vdd}", load="", run=fill(ONE_LEVEL, stop=STOP, out="@OUT@"))
     if corner == "tt":
@@ -338,13 +343,11 @@ def body(arguments):
             decks[f"transistor_point_{level:g}"] = fill(MIXER, header=circuit, pin=level, second=1, lo=LO,
                                                        linen="{vdd}", load="", run=fill(ONE_LEVEL, stop=STOP, out="@OUT@"))
     paths = run_all(folder, decks, options.jobs)
-    records = {name: read_record(path) for name, path in paths.items() if not name.endswith(("_tank", "_load"))}
+    records = {name: read_record(path) for name, path in paths.items()}
 
     # fit
     high = model_fit.prestage_kernels(prestage_run(records["transistor_mixer_high"]))
     low = model_fit.prestage_kernels(prestage_run(records["transistor_mixer_low"]))
-    resonance, quality, _ = model_fit.resonator(*impedance_samples(paths["transistor_tank"]))
-    resistance, capacitance = model_fit.shunt(*impedance_samples(paths["transistor_load"]), "IF load")
     pins = tone(records["transistor_mixer_high"], "vrf", model_fit.FIRST)
     impedance = model_fit.input_impedance(pins, side(options.level))
     large = records["transistor_mixer_large"]
