@@ -23,6 +23,7 @@ START, LENGTH = 120e-9, 200e-9
 # transistor levels beside the model sweep at tt, with the kernel level
 POINTS = (-36, -30, -20)
 STOP = "320n"
+STOP_SECONDS = 320e-9
 OSDI = ROOT / "build" / "model" / "mobkern.osdi"
 UPPER_CELLS = ("tank_inductor", "prestage", "mobkern")
 # the model's own runs resolve IM3 some 95 dB under the tone at -40 dBm. The trapezoidal
@@ -78,7 +79,7 @@ LEVELS = """set index = @FIRST@
 foreach level @LEVELS@
   alterparam pin = $level
   reset
-  tran 2p @STOP@ 0 2p
+  tran @STEP@ @STOP@ 0 @STEP@
   let vrf = v(rfp) - v(rfn)
   let vif = v(ifp) - v(ifn)
   wrdata sweep{$index}.txt vif vrf
@@ -198,7 +199,8 @@ def model_netlist(folder, name, parameters):
     return path
 
 
-def simulate(folder, name, text):
+def simulate(folder, name, text, strict=True):
+    """Runs one deck. A lenient run leaves its records to be judged level by level."""
     deck = folder / f"{name}.sp"
     out = folder / f"{name}.txt"
     text = text.replace("@OUT@", str(out))
@@ -208,15 +210,23 @@ def simulate(folder, name, text):
     log = done.stdout + done.stderr
     (folder / f"{name}.log").write_text(log)
     failed = re.search(r"^(error|.*\berror:)", log, re.M | re.I)
-    if done.returncode != 0 or failed:
+    if strict and (done.returncode != 0 or failed):
         raise MeasureError(f"ngspice failed on {deck.name} ({failed[0] if failed else done.returncode}), see {name}.log")
     return out
 
 
-def run_all(folder, decks, jobs):
+def run_all(folder, decks, jobs, lenient=()):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        found = dict(zip(decks, pool.map(lambda name: simulate(folder, name, decks[name]), decks)))
-    return {name: path for name, path in found.items()}
+        found = pool.map(lambda name: simulate(folder, name, decks[name], name not in lenient), decks)
+        return dict(zip(decks, found))
+
+
+def reaches_stop(path):
+    try:
+        record = read_record(single_times(path))
+    except MeasureError:
+        return False
+    return record.scale[-1] >= STOP_SECONDS * (1 - 1e-6)
 
 
 def single_times(path):
@@ -385,13 +395,27 @@ def body(arguments):
             if not share:
                 continue
             first_index = levels.index(share[0])
-            sweep = fill(LEVELS, first=first_index, levels=" ".join(f"{level:g}" for level in share), stop=STOP)
+            sweep = fill(LEVELS, first=first_index, levels=" ".join(f"{level:g}" for level in share), stop=STOP,
+                         step="2p")
             decks[f"model_sweep_{job}"] = fill(MIXER, header=circuit, pin=share[0], second=1, lo=LO, linen="{vdd}",
                                                load=load, run=sweep)
-    paths.update(run_all(folder, decks, options.jobs))
+    sweeps = [name for name in decks if name.startswith("model_sweep")]
+    paths.update(run_all(folder, decks, options.jobs, lenient=sweeps))
     for name in decks:
-        if not name.startswith("model_sweep"):
+        if name not in sweeps:
             records[name] = read_record(paths[name])
+
+    # gear can stall at an LO edge at a high level; such a level runs again alone at 1 ps
+    if corner == "tt":
+        for index, level in enumerate(levels):
+            if reaches_stop(folder / f"sweep{index}.txt"):
+                continue
+            note(f"model sweep: the run at {level:g} dBm stopped short at a 2 ps step and runs again at 1 ps")
+            again = fill(LEVELS, first=index, levels=f"{level:g}", stop=STOP, step="1p")
+            simulate(folder, f"model_sweep_again_{index}",
+                     fill(MIXER, header=circuit, pin=level, second=1, lo=LO, linen="{vdd}", load=load, run=again))
+            if not reaches_stop(folder / f"sweep{index}.txt"):
+                raise MeasureError(f"the model sweep at {level:g} dBm stops short of {STOP} at a 1 ps step too")
 
     # kernels of the model against the transistors'
     for state, kernels in (("high", high), ("low", low)):
