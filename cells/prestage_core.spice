@@ -8,7 +8,7 @@ xm4a DRN GMN VSS VSS sky130_fd_pr__nfet_01v8 w=32 l=0.15 nf=16 ad=4.64 as=5.22 p
 * main bias diode, 400 uA; DIBL at l=0.15 lifts the ratio of 4 to 4.7
 xm3b NMAIN NMAIN VSS VSS sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=4 ad=1.16 as=1.74 pd=9.16 ps=13.74
 
-* even-order pair, drains tied under the cascode, 1.06 mA a device at gm/ID 14.7 (tt)
+* even-order pair, drains tied under the cascode, 1.06 mA a device at gm/ID 15.2 (tt)
 xm1a even_drain GEP VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=0.15 nf=84 ad=24.36 as=24.94 pd=192.4 ps=196.9
 xm2a even_drain GEN VSS VSS sky130_fd_pr__nfet_01v8 w=168 l=0.15 nf=84 ad=24.36 as=24.94 pd=192.4 ps=196.9
 * even-order bias diode, 50 uA, ratio 21; its replica cascode holds it within

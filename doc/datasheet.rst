@@ -502,6 +502,13 @@ quad keeps 0.061 V over VDSAT. The crossing runs were made on 0012b7f, before
 the LOBIAS network was changed, and were not repeated on the circuit as it
 stands.
 
+The model's level sweep shows no IM3 notch, because the circuit's
+cancellation undershoots at tt (C/I of 0.954 at 165.7 degrees) and the model
+is fitted to it. The attempts recorded in ``doc/attempts/model_notch.rst``
+turned and raised C/I at tt. A C/I of 1.09 at 177 degrees gives the model a
+notch of 15.5 dB, but it needs 2.3 mA more supply current (about 23.2 mW
+at tt against the 20 mW row) and loses 1.0 dB of gain at ss_hot.
+
 Three further figures fall short of a limit at corners or samples where the
 specification does not apply it. The linearizer gain meets its 6 dB at tt by
 0.04 dB and is 2.64 to 4.70 dB at ss_cold, ss_hot and ff_hot. In run E the
@@ -765,7 +772,12 @@ lower sideband and +7.44 dBm on the upper, which meets the stretch goal of
 not met. Because the cancellation at tt undershoots (C/I of 0.954 at 165.7
 degrees), the fifth-order term adds to the residual third-order one, and IM3
 rises faster than 3:1 from about -19 dBm. A notch would need the
-cancellation to overshoot. The transistor point at -20 dBm lies on the model's curve.
+cancellation to overshoot, and the recorded attempts to make it do so at tt
+cost the enabled power row (Limits not met). The model's fifth-order term
+comes only from the cascade of its fitted kernels and from its two limits,
+and it is weaker than the transistors'. At -20 dBm their IM3 lies 2.1 dB
+above the 3:1 line through their IM3 at -36 dBm and the model's 0.4 dB
+below its own, so the model's sweep is optimistic from about -25 dBm on.
 Above about -10 dBm the curves follow the two one-parameter limits, vdmax
 and imax, and are indicative only.
 
@@ -775,7 +787,7 @@ Simulating with the model
 Include ``model/mobkern.spice`` and the cards of one corner, and load the
 OSDI file before the run:
 
-.. code-block:: none
+.. code-block:: text
 
    .include model/mobkern.spice
    .include model_tt.spice

@@ -23,13 +23,13 @@ ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
 from measure.records import MeasureError, read_record  # noqa: E402
+# signoff's start-up settings, so that the kit's models read as in the benches; without them a
+# deep cancellation came out with a LINEN-high IM3 1.4 times lower than the linearizer bench's
 from measure.ngspice import prepare  # noqa: E402
 from measure.spectrum import phasor  # noqa: E402
 
 LIMITS = ROOT / "signoff" / "mobkern.limits.toml"
 START, LENGTH = 120e-9, 200e-9
-# signoff's start-up settings, so that the kit's models read as in the benches; without them a
-# deep cancellation came out with a LINEN-high IM3 1.4 times lower than the linearizer bench's
 LEVEL = -33
 # a second pair of two-tone runs this far above LEVEL splits the third order from the fifth
 UPPER = 6
