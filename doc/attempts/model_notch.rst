@@ -13,8 +13,11 @@ on the upper one (design notes, Linearizer at every corner), so the
 fifth-order term adds to the residual. The model bench on 991e82c reads no
 notch and a sweep IIP3 of +7.37 dBm.
 
-Each attempt changed the circuit of 991e82c and was measured at tt, after
-``make deps layout model``, by::
+Attempts 1 and 2 changed the circuit of 991e82c. Attempt 3 and a second
+model bench run of attempt 2 changed that of 359c9ec, whose circuit is the
+same and whose model bench runs a sweep level that stalls at a 2 ps step
+again at 1 ps. Each attempt was measured at tt, after ``make deps layout
+model``, by::
 
    signoff sim signoff/mobkern.toml linearizer --corner tt --samples 0 --out build/attempt_N_lin
    signoff sim signoff/mobkern.toml model --corner tt --out build/attempt_N_model
@@ -24,7 +27,8 @@ core (the linearizer bench). The notch, the sweep IIP3 and the model errors
 come from the model fitted at tt (the model bench), and the conversion gain
 and supply current from the model bench's transistor run at -33 dBm with
 LINEN high. The starting figures of the model bench come from the same
-command on 991e82c itself (``--out build/start_model``). No change was kept.
+command on 991e82c itself (``--out build/start_model``). The linearizer run
+of attempt 3 added ``-j 2``. No change was kept.
 
 Choosing the changes
 --------------------
@@ -47,7 +51,12 @@ operating-point runs of the same decks.
   turns it by +2.9 degrees. Beyond 100 uA the pair's A2 no longer grows.
 * The injector line at 175 uA instead of 125 uA raises abs(C/I) by 12%.
 * Rd ten times longer raises abs(Z_X) by 9% for 1.7 degrees less lead (an
-  AC run at X), a better trade than Ld gives.
+  AC run at X), a better trade than Ld gives. Removing Rd is worse than a
+  240 um one. On the circuit of attempt 2 it gives C/I of 1.027 at -179.9
+  degrees instead of 1.093 at 177.4.
+* Each uA of the even-order line costs 41 uA of supply (2.07 mA from 50 to
+  100 uA), because each device of the even-order pair carries about 21 times
+  the line. The injector line from 125 to 200 uA costs 0.24 mA.
 
 The target was read from the model, because its fifth-order term does not
 follow the transistors'. The model fitted on 991e82c was swept from -40 to
@@ -86,7 +95,14 @@ Records
      - 1.091 at 177.3, 1.109 at 177.7
      - +10.88, +1.69
      - 9.19
-     - no figure (bench error), 15.5 read from its records
+     - 15.5
+   * - 3
+     - Ld 2.68 nH, Rd 240 um long, injector line 200 uA, even-order line
+       left at 50 uA
+     - 0.873 at 174.3, 0.886 at 174.7
+     - +9.58, +1.69
+     - 7.89
+     - 0
 
 .. list-table::
    :header-rows: 1
@@ -113,9 +129,15 @@ Records
    * - Attempt 2
      - 10.06
      - 12.89
-     - +10.63, from the records
-     - 0.009, from the records
-     - 0.41, from the records
+     - +10.63
+     - 0.009
+     - 0.41
+   * - Attempt 3
+     - 10.06
+     - 10.82
+     - +9.66
+     - 0.009
+     - 0.26
 
 Attempt 1 was aimed with single-tone runs that read only A2 of the
 even-order pair at the gm pair gates, which predicted C/I of 1.10 at 180.6
@@ -129,15 +151,34 @@ Attempt 2 keeps the injectors 0.13 V above VDSAT and takes the missing
 magnitude from Rd. The two-tone scratch runs predicted 1.093 at 177.4
 degrees, and the bench reads 1.091 at 177.3. The LINEN-high steps are 2.66
 to 2.81, because the transistors' fifth-order term now opposes the residual.
-The model bench stopped with an error, so it gave no figure. Gear
-integration stalled ("Timestep too small") at +1 and +5 dBm, well above the
-model's 1 dB compression near -10 dBm, and the bench fails on any ngspice
-error line. The records of the other 44 levels, read with the bench's own
-functions (``measure_level`` and ``model_fit.sweep``), give 15.5 dB at
--22 dBm on the lower sideband and 19.6 dB at -21 dBm on the upper one.
+On 991e82c the model bench stopped with an error, because gear integration
+stalled ("Timestep too small") at +1 and +5 dBm, well above the model's 1 dB
+compression near -10 dBm, and the bench fails on any ngspice error line. On
+359c9ec the bench runs both levels again at a 1 ps step and completes
+(``--out build/attempt_2_model_again``). It reads 15.5 dB at -22 dBm on the
+lower sideband and 19.6 dB at -21 dBm on the upper one, the figures read
+before from the records of the other 44 levels.
 
-Because attempt 2 reaches the row's depth, no third attempt was made, and
-the two-tone bench was run at the other corners on the circuit of attempt 2
+Attempt 2 draws 12.89 mA at tt, which is 23.2 mW against the enabled_power
+row's 20 mW at tt (at most 11.11 mA at 1.8 V), so attempt 3 looked for the
+overshoot with the supply at 11.0 mA or less. That leaves 0.4 mA over
+991e82c, which buys under 10 uA of even-order line. The injector line is
+cheap but stops helping near 200 uA. At 215 uA, with the even-order line at
+53 uA and Ld 2.72 nH, C/I stays at 0.870 at 173.7 degrees for 10.98 mA, and
+at 240 uA the injectors leave saturation and C/I falls to 0.57. With the
+even-order line at 50 uA, Ld 2.72 nH and Rd removed, C/I is 0.858 at 175.5
+degrees (all scratch runs). Attempt 3 therefore keeps the injector line and
+Rd of attempt 2, leaves the even-order line at 50 uA and turns C/I with Ld
+alone. The scratch runs predicted 0.874 at 174.3 degrees and 10.82 mA, and
+the bench reads 0.873 at 174.3. The model bench reads no notch on either
+sideband and a sweep IIP3 of +9.66 dBm, and the supply is 10.82 mA
+(19.5 mW at tt, within the power row). The residual is 0.16 of I against
+0.25 on 991e82c, but C/I stays under 1, so the model's fifth-order term
+still adds to it. The bench ran the -22 dBm level again at 1 ps. Because
+attempt 3 has no notch, neither the other corners nor the wakeup bench were
+run on it.
+
+The two-tone bench was run at the other corners on the circuit of attempt 2
 (``signoff sim signoff/mobkern.toml twotone --corner
 ss_cold,ss_hot,ff_hot,ff_cold --samples 0 -j 2 --out
 build/attempt_2_corners``, schematic with the extracted pre-stage core). At
@@ -183,6 +224,12 @@ model's fifth-order term is far weaker than the circuit's, as it is on 991e82c
 (2.1 dB above against 0.4 dB below).
 
 What limits the notch is the tank's lead, which costs abs(Z_X) as its
-cosine. Buying the magnitude back with even-order and injector current costs
-2.3 mA of supply (about 23.2 mW at tt against the 20 mW row) and 1.0 dB of
-conversion gain at ss_hot, and leaves tt 0.06 dB above its 10 dB limit.
+cosine, and the supply that buys the magnitude back. The injector line
+helps only up to about 200 uA, where the injectors keep 0.13 V over VDSAT,
+so the rest must come from the even-order line at 41 uA of supply for each
+uA. With the supply at 11.0 mA or less, abs(C/I) stops near 0.87 at
+174 degrees. Attempt 2 reaches 1.09 with 2.3 mA more (about 23.2 mW at tt
+against the 20 mW row) and 1.0 dB less conversion gain at ss_hot, and
+leaves tt 0.06 dB above its 10 dB limit. A notch within the power row needs
+the current taken from elsewhere in the mixer or a larger C from the same
+current.
