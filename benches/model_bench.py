@@ -405,7 +405,7 @@ def body(arguments):
         if name not in sweeps:
             records[name] = read_record(paths[name])
 
-    # gear can stall at an LO edge at a high level; such a level runs again alone at 1 ps
+    # gear can stall at an LO edge at some levels; such a level runs again alone at 1 ps
     if corner == "tt":
         for index, level in enumerate(levels):
             if reaches_stop(folder / f"sweep{index}.txt"):

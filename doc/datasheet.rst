@@ -504,10 +504,12 @@ stands.
 
 The model's level sweep shows no IM3 notch, because the circuit's
 cancellation undershoots at tt (C/I of 0.954 at 165.7 degrees) and the model
-is fitted to it. The attempts recorded in ``doc/attempts/model_notch.rst``
-turned and raised C/I at tt. A C/I of 1.09 at 177 degrees gives the model a
-notch of 15.5 dB, but it needs 2.3 mA more supply current (about 23.2 mW
-at tt against the 20 mW row) and loses 1.0 dB of gain at ss_hot.
+is fitted to it. Three attempts, recorded in ``doc/attempts/model_notch.rst``,
+turned and raised C/I at tt through the tank, Rd and the line currents. A C/I
+of 1.09 at 177 degrees gives the model a notch of 15.5 dB, but it needs
+2.3 mA more supply current (about 23.2 mW at tt against the 20 mW row) and
+loses 1.0 dB of gain at ss_hot. Within the power row C/I stops near 0.87 at
+174 degrees, which gives no notch.
 
 Three further figures fall short of a limit at corners or samples where the
 specification does not apply it. The linearizer gain meets its 6 dB at tt by

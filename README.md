@@ -82,7 +82,7 @@ make sim          # the twotone bench at tt, with its figures
 make layout       # build/gds/prestage_core.gds, drawn from cells/prestage_core.spice
 make layout-png   # doc/prestage_core_layout.png from that GDS
 make model        # build/model/mobkern.osdi, the Verilog-A model compiled by OpenVAF
-make test         # the layout, pytest, the open items, then signoff run on every configuration
+make test         # the layout, the model, pytest, the open items, then signoff run on every configuration
 ```
 
 Runs outside CI, whose results are recorded in the design notes:
