@@ -256,13 +256,14 @@ step lies within 2.5 to 3.5 dB/dB. The runs are these:
      - Commit
      - View
    * - A
-     - ``signoff run signoff/mobkern.toml`` after ``make layout``, 797 s on
-       the shared 8-core machine, SIGNOFF OPEN
-     - efa269a
+     - ``signoff run signoff/mobkern.toml`` in ``.ci/run`` on a clean
+       clone, 1265 s in all on the shared 8-core machine, SIGNOFF OPEN
+     - b3096d4
      - pre-stage core extracted, other blocks schematic
    * - B
-     - ``signoff run signoff/prestage_core.toml``, SIGNOFF PASS
-     - efa269a
+     - ``signoff run signoff/prestage_core.toml`` in the same CI run,
+       SIGNOFF PASS
+     - b3096d4
      - pre-stage core alone, extracted
    * - C
      - ``signoff sim signoff/mobkern_schematic.toml headroom --corner C`` at
@@ -285,7 +286,7 @@ step lies within 2.5 to 3.5 dB/dB. The runs are these:
      - pre-stage core extracted, headroom step schematic
    * - G
      - The model bench of run A (bench ``model``), at the five corners
-     - @RUNCOMMIT@
+     - b3096d4
      - model fitted to the pre-stage core extracted and the other blocks
        schematic, against those transistors
    * - H
@@ -294,13 +295,12 @@ step lies within 2.5 to 3.5 dB/dB. The runs are these:
      - 08bab58
      - pre-stage core extracted, other blocks schematic
 
-The circuits of 2ae36f9 and efa269a are the same. That of 0012b7f differs in
+The circuits of 2ae36f9, efa269a and b3096d4 are the same. That of 0012b7f differs in
 the LOBIAS network alone, a divider without the clamp that 2ae36f9 added. Its
 IIP3 with LINEN high in run D lies within 0.08 dB of run A's at tt, ss_cold,
 ss_hot and ff_cold, and at ff_hot, where the clamp acts, the linearizer
-testbench was run again on 2ae36f9. Run A gives every figure of this
-configuration's rows that the project overview (Mobkern, Results) quotes from
-the clean-clone CI run on 2ae36f9, to the digits quoted there. Its values file
+testbench was run again on 2ae36f9. Run A is the clean-clone CI run whose
+figures the project overview (Mobkern, Results) quotes. Its values file
 labels every figure "schematic", although the pre-stage core in it is the
 extraction (capacitance only). The IF bandwidth and start-up testbenches
 contain no pre-stage, so their figures are schematic throughout. No figure
@@ -426,7 +426,7 @@ both from .noise.
 .. figure:: plots/conversion_gain.png
 
    Conversion gain over the five corners against the specification's 10 dB,
-   from run A (``build/signoff/mobkern/spec/values.csv`` on efa269a, drawn by
+   from run A (``build/signoff/mobkern/spec/values.csv`` on b3096d4, drawn by
    ``make datasheet-plots``). Pre-stage core extracted, other blocks
    schematic.
 

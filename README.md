@@ -41,8 +41,11 @@ with Q = 10 at 4.9 GHz (`cells/tank_inductor.spice`), because the PDK has none.
 
 ## Results
 
-Figures from `.ci/run` on a clean clone of commit 2ae36f9 (`make test`, every
-configuration), which took 902 s on 8 cores. The mixer rows simulate the
+Figures from `.ci/run` on a clean clone of commit b3096d4 (`make test`, every
+configuration), which took 1265 s on 8 cores and ended SIGNOFF OPEN for
+`signoff/mobkern.toml` and SIGNOFF PASS for the other two configurations.
+The model rows compare the Verilog-A model, fitted at each corner by the
+model bench, with the same transistors. The mixer rows simulate the
 drawn pre-stage core's extraction with the other blocks as schematics
 (signoff labels every transistor row "schematic", but prestage_core is its
 extraction). The headroom rows run on the schematic.
